@@ -1,0 +1,121 @@
+Design review
+=============
+
+The two-high sg13_hv stack of powering8m and its charge-recovery paths follow a plan that was examined before any block was drawn. This table lists each finding of that examination, the change it caused in the design, and what covers it. The last column names the sign-off row or bench figure that you can run today. Where the test is not built yet, it names the open row of ``signoff/pending`` that will hold it.
+
+Two limits were recorded in the plan before the review (estack architecture, section Device voltages). At VDDH = 6.93 V no two-high stack keeps every device within 3.3 V, and at 6.6 V the off stack sits exactly at the limit. The soa rows are therefore expected to end as out-of-reach rows after three recorded attempts.
+
+Findings of the design review
+-----------------------------
+
+The failing cases below come from the design review of the plan, which worked them by hand and with small ngspice decks of the stack (ideal gate drive, Cp = 2.5 pF, C1 = 10 pF, no extraction).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A share path gated at VDDM from the storage side runs as a source follower with only VDDM - V(s) of drive. With SW at 6 um and MN2 at 12 um at tt, V2 was 1.10 V and 1 - V2/VDDH was already 0.83. Every sized point that met the 10 ns rise at ss gave a power ratio of 0.86 to 0.92.
+     - Blocks the power row.
+     - Share-down runs through the pull-up cascode MP2 and the PMOS pair PS1 and PS2, and share-up runs through MN2 and SW. Each share therefore starts with its cascode at 3.3 V of drive. The size model treats both shares as transients.
+     - ``powering8m:spec:power`` and ``powering8m:spec:power_stretch``, with the size model test under ``estack:size`` and ``estack:model:powering8m``.
+   * - 2
+     - The bench started s at the ideal V2 of 2.93 V, but the unit settles near 1.7 V. s still moved by 180 mV between periods 2 and 3 against a guard of 66 mV, and every run aborted.
+     - Blocks the tool and CI.
+     - Each bench starts from the settled node voltages that size writes for its corner and condition. Every figure is printed, and the change of charge on C1 between the last two periods is a row of its own.
+     - ``powering8m:spec:settle``
+   * - 3
+     - Because MN1 is weaker than MN2, MN2 cut to a tenth of its width still gave a fall of 9.2 ns at ss and 70 °C, inside the 10 ns limit. The aborted run was counted as no catch.
+     - Blocks the fault check.
+     - Figures are printed even when a run has not settled (finding 2). The fault is run on the design as sized, and an escape is listed instead of being cured by weakening the design.
+     - ``estack:fault:cascode_tenth``
+   * - 4
+     - From a discharged C1, the first SD put 5.5 to 5.7 V across MN2, and no bench started from that state.
+     - Understates the soa figures.
+     - The en input precharges s while it is low, and a start-up bench runs from C1 = 0 V at each corner.
+     - ``powering8m:spec:startup_vgs``, ``powering8m:spec:startup_vds`` and ``powering8m:spec:startup_vgb``
+   * - 5
+     - x floated in the dead time between the release of KX and the closing of SW. Gate edges coupled it up to 3.57 to 3.97 V, which is above 3.3 V on MN1 even at -5 % supply.
+     - Degrades soa_vds.
+     - Share-down no longer passes through x. In the stack bench KX releases x at the instant MN1 starts to turn on, so x does not float while out is high.
+     - ``powering8m:spec:soa_vds``. The stack bench prints the worst level of x as ``stack.mn1_vds_v``. It reads 3.38 V at tt, 3.22 V at ss and 3.53 V at ff (run ``signoff sim signoff/powering8m.toml stack --schematic`` at tt, ss and ff), with the peak 0.1 ns after KX releases.
+   * - 6
+     - The crowbar figure missed MP1 conducting into KY at the hand-over from SU to PU. Unequal shifter edges shrink td by 0.58 of the fall time, and an overlap of 0.1 ns at 3.4 mA reaches the 0.33 pC limit while the figure read zero.
+     - Lets the crowbar rows pass a failing unit.
+     - The crowbar figure counts MP1 charge that leaves through KY, MN1, PS1 or SW. The two shifter paths of each hand-over are matched, and the shifter latch charge is printed beside the figure.
+     - ``powering8m:spec:crowbar`` and ``powering8m:spec:crowbar_mc``
+   * - 7
+     - out stayed at 4.9 V after SD while s was at 2.07 V, so PD started higher than planned. MN2 reached 3.39 V at 6.6 V, and KY carried 2.3 pC per cycle into VDDM.
+     - Degrades soa_vds.
+     - PD is planned from the level out reaches after SD. MN1 is a third of MN2 (24 um against 72 um in the stack's device table). KY turns on 2 ns after MN1, once out is below VDDM at every corner.
+     - ``powering8m:spec:soa_vds``, and the size constraint test under ``estack:size``. Row ``stack_vddm_return`` holds the charge into VDDM. The stack bench has no share phases, so its PD starts from VDDH, and there MN2 still reaches 4.46 V at tt, 4.38 V at ss and 4.55 V at ff (``stack.mn2_vds_v``, same run as finding 5).
+   * - 8
+     - The views were to be built from the sign-off report of the same run that compares them, and stim15m had no edge target to size to.
+     - Blocks CI and the sizing of stim15m.
+     - The symbol, LEF and Verilog-A model are built before sign-off, and the datasheet after it. Sizing targets are kept in each design's configuration file.
+     - ``estack:views`` and ``estack:model:stim15m``
+   * - 9
+     - With MN2 conducting, KX charged out from VDDM at the start of PU. The reference then drew only 0.90 to 0.97 of Cp VDDH² f, which raised the power ratio by up to 0.05.
+     - Distorts the power row.
+     - out is charged only from VDDH and s, in the unit and in the reference. KX turns on 2 ns after MP1, once out has passed VDDM at every corner, and the VDDM charge of each cell is printed.
+     - ``powering8m:spec:power``. The stack bench prints the VDDM charge per cycle as ``stack.vddm_charge_pc``.
+   * - 10
+     - At ss, 70 °C and 6.27 V, the PU step of a 33 um pull-up took 3.9 ns and the rise was 11.3 ns.
+     - Blocks the rise row.
+     - The rise budget is closed at that point. MP1 is 80 um and MP2 160 um, sized for a PU step near 2 ns, and the delay cells use sg13_hv devices so that td and ts follow the switches.
+     - ``powering8m:spec:rise``. The stretch row ``stack_rise`` gives 2.19 ns at ss, 70 °C and 6.27 V over the full swing with 0.5 ns gate edges (run ``signoff sim signoff/powering8m.toml stack --schematic --corner ss``).
+   * - 11
+     - Two benches over 18 points, 30 mismatch samples and two spec faults came to 102 runs, about 51 minutes on two cores at a minute each.
+     - Blocks CI.
+     - One bench prints the waveform and the device voltages from the same simulation. Each extracted run must stay near 20 s, and the plan keeps a table of CI time.
+     - The CI time in the closing note of every issue and the CI time table of the plan. The extracted run time of the stack bench is recorded with its run.
+   * - 12
+     - A model built on operating-point resistance predicted edges 23 to 25 % fast and power 12 to 15 % low.
+     - Blocks the tool's 15 % accuracy proof.
+     - The size model characterises each device by transient over the real swing and counts the VDDM charge.
+     - ``estack:model:powering8m`` and ``estack:model:stim15m``
+
+Cases from a second reading
+---------------------------
+
+Cases 13 to 16 were found by reading the plan a second time, without simulation. The open rows of ``signoff/pending`` refer to them as "review table, case 13" and so on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 27 24 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 13
+     - The delay-line taps swing 0..VDDM and put 3.3 V on 1.2 V sg13_lv gates. The soa rows compare only with 3.3 V, so a thin-oxide gate overstress never shows.
+     - Hides a gate overstress.
+     - A thick-oxide down-shifter from 0..VDDM to 0..VDDL is placed at every tap that feeds sg13_lv logic. The benches hold each sg13_lv device to its own rating of VGS at most 1.65 V at 125 °C (SG13G2 Process Specification, sections 2.1 to 2.3), apart from the sg13_hv limit.
+     - ``estack:size`` and ``powering8m:spec:soa_vgs``
+     - Not built yet, because no phase generator exists.
+   * - 14
+     - If en falls while out is high, the phase generator can skip SD, which puts about 3.9 V or more across MN2.
+     - Overstresses MN2.
+     - A fall of en completes a rise that has started, then runs SD and PD, and enables the precharge only after PD. The start-up bench drops en at several points of the cycle.
+     - ``estack:size`` and ``powering8m:spec:startup_vgs``
+     - Not built yet.
+   * - 15
+     - With its p-well tied to x as in the plan, MN2 is forward-biased against out during share-up, when x rises above out. This turns on the vertical NPN formed by out (n+), the p-well and the nBuLay on vddh. The MOS model contains the junction diode but no bipolar device, so simulation books the current as recovered charge. In the share_up bench (stand-in SW of 30 um gated to VDDH, C1 = 10 pF starting from 0.43 VDDH, MN2 72 um), x rose above out by 0.57 V at tt, 0.64 V at ss and 0.52 V at ff (run ``signoff sim signoff/powering8m.toml share_up --schematic`` at tt, ss and ff). That is the forward bias a p-well tied to x would see.
+     - Flatters the power row.
+     - MN2's p-well (net bw) is tied to the lower of x and out by two small cross-coupled isolated NMOS, 2 um each. MB1 connects x to bw and is gated by out, and MB2 connects out to bw and is gated by x. This is the same self-body bias the plan gives the share-up switch.
+     - Row ``share_up_well_forward`` (at most 0.4 V, binding, share_up bench). The worst forward bias of the p-well is 0.18 V at tt, 0.21 V at ss and 0.16 V at ff in the same runs.
+     - Fixed.
+   * - 16
+     - When KY turns on with PD, it drains out through MP2 into VDDM, and only the ideal source of the bench absorbs that charge. With KY on 0.2 ns after MN1, the stack returned 0.70 pC per cycle into VDDM, which is 4.4 % of Cp VDDH (run ``signoff sim signoff/powering8m.toml stack --schematic --corner ss --at tky=0.2n``).
+     - A real VDDM supply cannot sink the charge.
+     - KY turns on 2 ns after MN1, once out is below VDDM at every corner. The stack then returns only the charge of node y from VDDM + \|Vtp\| down to VDDM. That is 0.06 pC (0.38 % of Cp VDDH) at ss, 0.05 pC (0.30 %) at tt and 0.04 pC (0.22 %) at ff (run ``signoff sim signoff/powering8m.toml stack --schematic`` at tt, ss and ff).
+     - Row ``stack_vddm_return`` (at most 1 % of Cp VDDH, binding). For the unit, the pulse bench must fail when the net VDDM charge per cycle flows into the supply, and that rule waits in ``powering8m:spec:crowbar``.
+     - Fixed in the stack bench, still open for the unit.

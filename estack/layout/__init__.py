@@ -1,0 +1,1 @@
+"""Own layout primitives and cells on klayout.db."""

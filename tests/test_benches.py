@@ -1,0 +1,190 @@
+"""Bench decks on stand-in cells."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES = ROOT / "tests" / "cases" / "benches"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+NGSPICE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+# bench load and drive timing
+LOAD = 2.5e-12
+EDGE = 0.5e-9
+KX_LOW = 58e-9
+
+# stand-in elements
+R_UP = 400.0
+R_DOWN = 200.0
+SWITCH_THRESHOLD = 1.0
+RETURN_CURRENT = 20e-6
+Y_FRACTION = 0.4
+X_FRACTION = 0.3
+
+
+@dataclass
+class Run:
+    figures: dict
+    faults: list
+    log: str
+
+    @property
+    def void(self):
+        return bool(self.faults)
+
+
+def deck_body(name):
+    return (BENCHES / name).read_text().split("\n", 1)[1]
+
+
+def run_deck(folder, body, cells, vdd=6.6):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(NGSPICE / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(cells, folder / "cells.spice")
+
+    # write the sign-off header at tt
+    models = NGSPICE / "models"
+    header = [
+        f"* run at tt, {vdd:g} V, 27 C",
+        f".lib {models}/cornerMOShv.lib mos_tt",
+        f".lib {models}/cornerCAP.lib cap_typ",
+        ".temp 27",
+        f".param vdd={vdd:g}",
+        ".include cells.spice",
+    ]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+
+    # run on one thread
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT), OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+
+    # collect figures and faults
+    figures = {}
+    faults = []
+    for line in log.splitlines():
+        if ERROR.search(line) or "failed!" in line or "missing .endc" in line.lower():
+            faults.append(line.strip())
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return Run(figures, faults, log)
+
+
+def compare(run, expected, rel=0.01, zero=1e-3):
+    assert not run.void, "run is void:\n" + "\n".join(run.faults)
+    misses = []
+    for name, hand in expected.items():
+        deck = run.figures.get(name)
+        print(f"  {name:16} deck {deck!s:>14}  hand {hand:.6g}")
+        if deck is None or deck != pytest.approx(hand, rel=rel, abs=zero):
+            misses.append(f"{name}: deck {deck}, hand {hand:.6g}")
+    assert not misses, "\n".join(misses)
+
+
+def stack_hand(vdd, returned):
+    vddm = vdd / 2
+    tau_up = R_UP * LOAD
+    tau_down = R_DOWN * LOAD
+
+    # time the switch threshold on each gate edge
+    reach = EDGE * SWITCH_THRESHOLD / vddm
+    pulse = KX_LOW + 2 * EDGE * (1 - SWITCH_THRESHOLD / vddm)
+    charge = RETURN_CURRENT * pulse
+
+    return {
+        "rise_ns": math.log(9) * tau_up * 1e9,
+        "fall_ns": math.log(9) * tau_down * 1e9,
+        "up_delay_ns": (reach + math.log(2) * tau_up) * 1e9,
+        "down_delay_ns": (reach + math.log(2) * tau_down) * 1e9,
+        "out_high_v": vdd,
+        "out_low_v": 0.0,
+        "mp1_vds_v": Y_FRACTION * vdd,
+        "mp2_vds_v": (1 - Y_FRACTION) * vdd,
+        "mn2_vds_v": (1 - X_FRACTION) * vdd,
+        "mn1_vds_v": X_FRACTION * vdd,
+        "vddh_charge_pc": LOAD * vdd * 1e12,
+        "vddm_charge_pc": (-charge if returned else charge) * 1e12,
+        "vddm_return_pct": 100 * charge / (LOAD * vdd) if returned else 0.0,
+    }
+
+
+@pytest.mark.parametrize("vdd", [6.6, 6.27])
+def test_stack_figures_match_hand_calculation(tmp_path, vdd):
+    print(f"stack.sp on stack_returns.spice at {vdd} V")
+    run = run_deck(tmp_path, deck_body("stack.sp"), CASES / "stack_returns.spice", vdd)
+    compare(run, stack_hand(vdd, returned=True))
+
+
+def test_stack_counts_no_drawn_charge(tmp_path):
+    print("stack.sp on stack_draws.spice at 6.6 V")
+    run = run_deck(tmp_path, deck_body("stack.sp"), CASES / "stack_draws.spice")
+    compare(run, stack_hand(6.6, returned=False))
+    assert run.figures["vddm_return_pct"] == 0.0
+
+
+def test_stack_with_a_stuck_output_is_void(tmp_path):
+    print("stack.sp on stack_stuck.spice")
+    run = run_deck(tmp_path, deck_body("stack.sp"), CASES / "stack_stuck.spice")
+    for fault in run.faults:
+        print(f"  {fault}")
+    assert run.void
+    assert any("rise_s" in fault and "failed!" in fault for fault in run.faults)
+    for name in ("rise_ns", "fall_ns", "vddm_return_pct"):
+        assert name not in run.figures, f"{name} printed from a stuck output"
+
+
+def truncated_stack(inside_line):
+    body = deck_body("stack.sp")
+    start = body.index(".control")
+    end = body.index(".endc")
+    lines = body[start:end].splitlines(keepends=True)
+    middle = len(lines) // 2
+    kept = body[:start] + "".join(lines[:middle])
+    if not inside_line:
+        return kept
+
+    # cut the next measurement or assignment in half
+    statement = next(line for line in lines[middle:] if line.startswith(("meas", "let")))
+    return kept + "".join(lines[middle:lines.index(statement)]) + statement[:len(statement) // 2]
+
+
+@pytest.mark.parametrize("inside_line", [
+    pytest.param(False, id="between_lines"),
+    pytest.param(True, id="inside_a_line"),
+])
+def test_truncated_stack_deck_is_void(tmp_path, inside_line):
+    body = truncated_stack(inside_line)
+    print(f"stack.sp cut after {body.splitlines()[-1]!r}")
+    run = run_deck(tmp_path, body, CASES / "stack_returns.spice")
+    for fault in run.faults:
+        print(f"  {fault}")
+    print(f"  figures still printed: {', '.join(sorted(run.figures)) or 'none'}")
+    assert run.void
+
+
+@pytest.mark.parametrize("cells, over_out, over_x", [
+    ("share_up_over_out.spice", 0.30, 0.10),
+    ("share_up_over_x.spice", 0.10, 0.30),
+])
+def test_share_up_well_forward_takes_the_larger(tmp_path, cells, over_out, over_x):
+    print(f"share_up.sp on {cells}")
+    run = run_deck(tmp_path, deck_body("share_up.sp"), CASES / cells)
+    compare(run, {
+        "fwd_out_v": over_out,
+        "fwd_x_v": over_x,
+        "x_over_out_v": over_out - over_x,
+        "well_forward_v": max(over_out, over_x),
+    })

@@ -1,0 +1,42 @@
+# estack
+
+estack sizes, draws and signs off stacked thick-oxide pulsers for capacitive ultrasound transducers on IHP SG13G2. A pulser unit drives one element of a transmitter array from a 1.2 V logic clock. It swings its output between 0 V and VDDH with a two-high stack of sg13_hv transistors, and it recovers part of the load charge on every edge through an on-chip MIM storage capacitor. You give a load, a frequency and a supply, and you get back a driver unit that is sized, drawn and signed off.
+
+The first configuration, powering8m, drives 2.5 pF at 8 MHz from 6.6 V. Its specification is `signoff/powering8m.limits.toml`, which is locked.
+
+## Set-up
+
+Run these from a clone, as root, on a machine with the tools below. Each of them does all set-up first (system packages with apt-get, the package and its Python dependencies with pip).
+
+| Command | Does |
+|---|---|
+| `make signoff` | builds every netlist and layout from source and runs the sign-off |
+| `make test` | builds the same views and runs the tests and the guard-ring check |
+
+The tests are the command `make test`. CI runs `.ci/run`, which calls `make test`, prints the open list and runs the sign-off whole.
+
+## Tools
+
+estack needs these on PATH: `signoff` (the sign-off command), ngspice, xschem, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off's last line is its verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open list `signoff/pending`.
+
+## What is built
+
+| Part | State |
+|---|---|
+| Layout primitives (`estack/layout/primitives.py`) | multi-finger sg13_hv NMOS and PMOS, isolated NMOS, ptap and ntap rings, contacts and vias, pins |
+| Output stack `powering8m_stack` | xschem schematic, layout, stack and share-up benches |
+| Guard-ring check (`make check-rings`) | fails any MOS device that no guard ring of the right type encloses |
+| Everything else of the plan | open, one row each in `signoff/pending` |
+
+`estack draw powering8m` writes `build/gds/powering8m_stack.gds`. The other subcommands (`derive`, `size`, `bench`, `signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| `estack/` | the package: command line, device tables, layout primitives and cells, ring check |
+| `designs/` | per design its device tables and xschem schematics |
+| `benches/` | ngspice decks that the sign-off runs |
+| `signoff/` | the sign-off configuration, the locked limits, the open list |
+| `tests/` | pytest suites, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` (planted patches) |
+| `doc/` | the review table |

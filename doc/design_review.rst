@@ -8,7 +8,7 @@ Two limits were recorded in the plan before the review (estack architecture, sec
 Findings of the design review
 -----------------------------
 
-The failing cases below come from the design review of the plan, which worked them by hand and with small ngspice decks of the stack (ideal gate drive, Cp = 2.5 pF, C1 = 10 pF, no extraction).
+The failing cases below come from the design review of the plan, which worked them by hand and with small ngspice decks of the stack (ideal gate drive, Cp = 2.5 pF, C1 = 10 pF, no extraction). Figures of this project's own benches come from the sign-off run ``signoff run signoff/powering8m.toml`` of ``.ci/run`` on a clean clone at commit 1ef0691, extracted with parasitics ``rc``, called the reference run below. It simulates the stack's layout at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ The failing cases below come from the design review of the plan, which worked th
      - x floated in the dead time between the release of KX and the closing of SW. Gate edges coupled it up to 3.57 to 3.97 V, which is above 3.3 V on MN1 even at -5 % supply.
      - Degrades soa_vds.
      - Share-down no longer passes through x. In the stack bench KX releases x at the instant MN1 starts to turn on, so x does not float while out is high.
-     - ``powering8m:spec:soa_vds``. The stack bench prints the worst level of x as ``stack.mn1_vds_v``. It reads 3.38 V at tt, 3.22 V at ss and 3.53 V at ff (run ``signoff sim signoff/powering8m.toml stack --schematic`` at tt, ss and ff), with the peak 0.1 ns after KX releases.
+     - ``powering8m:spec:soa_vds``. The stack bench prints the worst level of x as ``stack.mn1_vds_v``. It reads 3.36 V at tt, 3.20 V at ss and 3.52 V at ff (reference run), with the peak just after KX releases, so gate coupling still lifts x a little. Node y shows the same effect at the start of PU, when KY has released it 1 ns before MP1 turns on (``stack.mp1_vds_v`` 3.50 V at tt). Both stay open under that row.
    * - 6
      - The crowbar figure missed MP1 conducting into KY at the hand-over from SU to PU. Unequal shifter edges shrink td by 0.58 of the fall time, and an overlap of 0.1 ns at 3.4 mA reaches the 0.33 pC limit while the figure read zero.
      - Lets the crowbar rows pass a failing unit.
@@ -53,7 +53,7 @@ The failing cases below come from the design review of the plan, which worked th
      - out stayed at 4.9 V after SD while s was at 2.07 V, so PD started higher than planned. MN2 reached 3.39 V at 6.6 V, and KY carried 2.3 pC per cycle into VDDM.
      - Degrades soa_vds.
      - PD is planned from the level out reaches after SD. MN1 is a third of MN2 (24 um against 72 um in the stack's device table). KY turns on 2 ns after MN1, once out is below VDDM at every corner.
-     - ``powering8m:spec:soa_vds``, and the size constraint test under ``estack:size``. Row ``stack_vddm_return`` holds the charge into VDDM. The stack bench has no share phases, so its PD starts from VDDH, and there MN2 still reaches 4.46 V at tt, 4.38 V at ss and 4.55 V at ff (``stack.mn2_vds_v``, same run as finding 5).
+     - ``powering8m:spec:soa_vds``, and the size constraint test under ``estack:size``. Row ``stack_vddm_return`` holds the charge into VDDM. The stack bench has no share phases, so its PD starts from VDDH, and there MN2 still reaches 4.51 V at tt, 4.42 V at ss and 4.60 V at ff (``stack.mn2_vds_v``, reference run).
    * - 8
      - The views were to be built from the sign-off report of the same run that compares them, and stim15m had no edge target to size to.
      - Blocks CI and the sizing of stim15m.
@@ -68,12 +68,12 @@ The failing cases below come from the design review of the plan, which worked th
      - At ss, 70 °C and 6.27 V, the PU step of a 33 um pull-up took 3.9 ns and the rise was 11.3 ns.
      - Blocks the rise row.
      - The rise budget is closed at that point. MP1 is 80 um and MP2 160 um, sized for a PU step near 2 ns, and the delay cells use sg13_hv devices so that td and ts follow the switches.
-     - ``powering8m:spec:rise``. The stretch row ``stack_rise`` gives 2.19 ns at ss, 70 °C and 6.27 V over the full swing with 0.5 ns gate edges (run ``signoff sim signoff/powering8m.toml stack --schematic --corner ss``).
+     - ``powering8m:spec:rise``. The stretch row ``stack_rise`` gives 2.20 ns at ss, 70 °C and 6.27 V over the full swing with 0.5 ns gate edges (reference run).
    * - 11
      - Two benches over 18 points, 30 mismatch samples and two spec faults came to 102 runs, about 51 minutes on two cores at a minute each.
      - Blocks CI.
      - One bench prints the waveform and the device voltages from the same simulation. Each extracted run must stay near 20 s, and the plan keeps a table of CI time.
-     - The CI time in the closing note of every issue and the CI time table of the plan. The extracted run time of the stack bench is recorded with its run.
+     - The CI time in the closing note of every issue and the CI time table of the plan. One extracted run of the stack bench took 16 s on one thread (ss, two periods at a 20 ps step, reference run's deck), and the whole ``.ci/run`` took 124 s on two cores.
    * - 12
      - A model built on operating-point resistance predicted edges 23 to 25 % fast and power 12 to 15 % low.
      - Blocks the tool's 15 % accuracy proof.
@@ -108,14 +108,14 @@ Cases 13 to 16 were found by reading the plan a second time, without simulation.
      - ``estack:size`` and ``powering8m:spec:startup_vgs``
      - Not built yet.
    * - 15
-     - With its p-well tied to x as in the plan, MN2 is forward-biased against out during share-up, when x rises above out. This turns on the vertical NPN formed by out (n+), the p-well and the nBuLay on vddh. The MOS model contains the junction diode but no bipolar device, so simulation books the current as recovered charge. In the share_up bench (stand-in SW of 30 um gated to VDDH, C1 = 10 pF starting from 0.43 VDDH, MN2 72 um), x rose above out by 0.57 V at tt, 0.64 V at ss and 0.52 V at ff (run ``signoff sim signoff/powering8m.toml share_up --schematic`` at tt, ss and ff). That is the forward bias a p-well tied to x would see.
+     - With its p-well tied to x as in the plan, MN2 is forward-biased against out during share-up, when x rises above out. This turns on the vertical NPN formed by out (n+), the p-well and the nBuLay on vddh. The MOS model contains the junction diode but no bipolar device, so simulation books the current as recovered charge. In the share_up bench (stand-in SW of 30 um gated to VDDH, C1 = 10 pF starting from 0.43 VDDH, MN2 72 um), x rose above out by 0.61 V at tt, 0.68 V at ss and 0.56 V at ff (reference run). That is the forward bias a p-well tied to x would see.
      - Flatters the power row.
      - MN2's p-well (net bw) is tied to the lower of x and out by two small cross-coupled isolated NMOS, 2 um each. MB1 connects x to bw and is gated by out, and MB2 connects out to bw and is gated by x. This is the same self-body bias the plan gives the share-up switch.
-     - Row ``share_up_well_forward`` (at most 0.4 V, binding, share_up bench). The worst forward bias of the p-well is 0.18 V at tt, 0.21 V at ss and 0.16 V at ff in the same runs.
+     - Row ``share_up_well_forward`` (at most 0.4 V, binding, share_up bench). The worst forward bias of the p-well is 0.07 V at tt, 0.11 V at ss and 0.06 V at ff (reference run). The fault ``well_on_x`` ties the p-well to x in the layout and fails the row with 0.51 to 0.59 V. The junction diodes of the isolated wells are in neither the schematic nor the extraction.
      - Fixed.
    * - 16
-     - When KY turns on with PD, it drains out through MP2 into VDDM, and only the ideal source of the bench absorbs that charge. With KY on 0.2 ns after MN1, the stack returned 0.70 pC per cycle into VDDM, which is 4.4 % of Cp VDDH (run ``signoff sim signoff/powering8m.toml stack --schematic --corner ss --at tky=0.2n``).
+     - When KY turns on with PD, it drains out through MP2 into VDDM, and only the ideal source of the bench absorbs that charge. With KY on 0.2 ns after MN1 (fault ``keeper_early`` of the reference run), the stack returned 3.2 to 3.9 % of Cp VDDH per cycle into VDDM, 0.62 pC at ss.
      - A real VDDM supply cannot sink the charge.
-     - KY turns on 2 ns after MN1, once out is below VDDM at every corner. The stack then returns only the charge of node y from VDDM + \|Vtp\| down to VDDM. That is 0.06 pC (0.38 % of Cp VDDH) at ss, 0.05 pC (0.30 %) at tt and 0.04 pC (0.22 %) at ff (run ``signoff sim signoff/powering8m.toml stack --schematic`` at tt, ss and ff).
+     - KY turns on 2 ns after MN1, once out is below VDDM at every corner. The stack then returns only the charge of node y from VDDM + \|Vtp\| down to VDDM. That is 0.04 pC (0.25 % of Cp VDDH) at ss, 0.02 pC (0.14 %) at tt and 0.02 pC (0.09 %) at ff (reference run).
      - Row ``stack_vddm_return`` (at most 1 % of Cp VDDH, binding). For the unit, the pulse bench must fail when the net VDDM charge per cycle flows into the supply, and that rule waits in ``powering8m:spec:crowbar``.
      - Fixed in the stack bench, still open for the unit.

@@ -73,7 +73,7 @@ The failing cases below come from the design review of the plan, which worked th
      - Two benches over 18 points, 30 mismatch samples and two spec faults came to 102 runs, about 51 minutes on two cores at a minute each.
      - Blocks CI.
      - One bench prints the waveform and the device voltages from the same simulation. Each extracted run must stay near 20 s, and the plan keeps a table of CI time.
-     - The CI time in the closing note of every issue and the CI time table of the plan. One extracted run of the stack bench took 16 s on one thread (ss, two periods at a 20 ps step, reference run's deck), and the whole ``.ci/run`` took 124 s on two cores.
+     - The CI time in the closing note of every issue and the CI time table of the plan. One extracted run of the stack bench took 16 s on one thread (ngspice started by hand in the ss run folder of a sign-off run with the same deck and layout as the reference run), and the reference run's whole ``.ci/run`` took 124 s on two cores.
    * - 12
      - A model built on operating-point resistance predicted edges 23 to 25 % fast and power 12 to 15 % low.
      - Blocks the tool's 15 % accuracy proof.

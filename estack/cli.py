@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from estack.sizes import TableError, load_devices
+from estack.sizes import TableError
 
 PLANNED = {
     "derive": "the one-capacitor cycle from charge conservation (estack:derive)",
@@ -34,15 +34,13 @@ def draw(args):
               file=sys.stderr)
         return 1
 
-    # check the table before any layout code runs
+    # the table is read and checked before anything is drawn or written
+    from estack.layout import stack
     try:
-        load_devices(table)
+        path = stack.write(args.design, root)
     except TableError as error:
         print(f"estack draw: {error}", file=sys.stderr)
         return 1
-
-    from estack.layout import stack
-    path = stack.write(args.design, root)
     print(f"estack draw: wrote {path.relative_to(root)}")
     return 0
 

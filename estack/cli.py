@@ -7,7 +7,6 @@ from pathlib import Path
 from estack.sizes import TableError
 
 PLANNED = {
-    "derive": "the one-capacitor cycle from charge conservation (estack:derive)",
     "size": "the four-loss model and the xschem schematics (estack:size)",
     "bench": "the pre-layout runs over corners and mismatch (estack:bench)",
     "signoff": "the build-then-sign-off step (estack:draw, estack:views)",
@@ -45,6 +44,60 @@ def draw(args):
     return 0
 
 
+def derive(args):
+    from estack import derive as cycle_model
+    from estack import design as configuration
+    from estack.spice import SpiceError
+
+    root = project_root()
+    paths = [Path(path) for path in args.designs] or sorted((root / "designs").glob("*.toml"))
+    if not paths:
+        print(f"estack derive: no design configurations in {root / 'designs'}", file=sys.stderr)
+        return 1
+
+    # read every input before anything runs
+    try:
+        designs = [configuration.load_design(path) for path in paths]
+        capacitances = [configuration.quantity(text, "c1", configuration.CAPACITANCE, "--c1",
+                                               "10 pF") for text in args.c1]
+    except configuration.DesignError as error:
+        print(f"estack derive: {error}", file=sys.stderr)
+        return 1
+    for text, value in zip(args.c1, capacitances):
+        if value <= 0:
+            print(f"estack derive: --c1 = {text!r} is out of range (above 0)", file=sys.stderr)
+            return 1
+
+    cycle = cycle_model.derive()
+    if not args.check:
+        for line in cycle_model.expressions(cycle):
+            print(line)
+        for design in designs:
+            values = capacitances or [ratio * design.cp for ratio in cycle_model.TABLE_RATIOS]
+            print()
+            for line in cycle_model.table(design, cycle, values):
+                print(line)
+        return 0
+
+    # ideal-switch check, one run folder per run under build/derive
+    held = True
+    for design in designs:
+        ratios = [value / design.cp for value in capacitances] or cycle_model.CHECK_RATIOS
+        try:
+            runs = cycle_model.check(design, root / "build" / "derive" / design.name, ratios)
+        except (SpiceError, cycle_model.CheckError) as error:
+            print(f"estack derive --check: {design.name}: {error}", file=sys.stderr)
+            return 1
+        lines, design_held = cycle_model.check_report(design, runs)
+        held &= design_held
+        for line in lines:
+            print(line)
+    verdict = "PASS" if held else "FAIL"
+    print(f"estack derive --check: {verdict}, ngspice against the derivation within "
+          f"{cycle_model.AGREEMENT:.0%}")
+    return 0 if held else 1
+
+
 def not_built(args):
     print(f"estack {args.command}: not built yet: {PLANNED[args.command]} is on signoff/pending",
           file=sys.stderr)
@@ -58,6 +111,15 @@ def main(argv=None):
     drawing = commands.add_parser("draw", help="draw a design's cells into build/gds")
     drawing.add_argument("design")
     drawing.set_defaults(run=draw)
+
+    deriving = commands.add_parser(
+        "derive", help="the one-capacitor cycle from charge conservation, checked in ngspice")
+    deriving.add_argument("designs", nargs="*", help="design configurations (default: designs/*.toml)")
+    deriving.add_argument("--c1", action="append", default=[],
+                          help='a storage capacitance such as "10 pF" (repeatable)')
+    deriving.add_argument("--check", action="store_true",
+                          help="compare V1, V2 and the VDDH energy with ideal switches in ngspice")
+    deriving.set_defaults(run=derive)
 
     for name, what in PLANNED.items():
         planned = commands.add_parser(name, help=f"not built yet: {what}")

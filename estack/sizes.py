@@ -22,17 +22,25 @@ def _number(path, key, value, low, allowed):
     return value
 
 
+def read_toml(path, error_type):
+    """A TOML file as a dict, or error_type naming the file."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise error_type(f"{path}: can't be read ({error.strerror})") from None
+    try:
+        return tomllib.loads(data.decode("utf-8"))
+    except UnicodeDecodeError as error:
+        raise error_type(f"{path}: not valid TOML (not UTF-8 at byte {error.start})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise error_type(f"{path}: not valid TOML ({error})") from None
+
+
 def load_devices(path):
     """Read and check the [device.*] tables of a cell's TOML file."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"{path}: can't be read ({error.strerror})") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: not valid TOML ({error})") from None
+    table = read_toml(path, TableError)
 
     devices = table.get("device")
     if not isinstance(devices, dict) or not devices:

@@ -14,7 +14,7 @@ def estack(*args, cwd=ROOT):
                           capture_output=True, text=True)
 
 
-@pytest.mark.parametrize("command", ["derive", "size", "bench", "signoff", "views",
+@pytest.mark.parametrize("command", ["size", "bench", "signoff", "views",
                                      "datasheet", "extract"])
 def test_planned_command_exits_2(command):
     print(f"estack {command}")

@@ -1,0 +1,20 @@
+# targets.rise past half the 125 ns period
+kit = "ihp-sg13g2"
+
+[load]
+cp = "2.5 pF"
+rp = "50 Ohm"
+
+[drive]
+frequency = "8 MHz"
+vddh = "6.6 V"
+
+[footprint]
+width = "116 um"
+height = "116 um"
+
+[targets]
+rise = "80 ns"
+fall = "10 ns"
+power_ratio = 0.85
+reason = "Test case with the powering8m values and a 50 Ohm series resistance."

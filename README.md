@@ -23,20 +23,41 @@ estack needs these on PATH: `signoff` (the sign-off command), ngspice, xschem, K
 
 | Part | State |
 |---|---|
+| Design configurations (`designs/NAME.toml`, `estack/design.py`) | load, frequency, supply, footprint and targets of powering8m and stim15m, checked on every read |
+| ngspice runner (`estack/spice.py`) | a fresh run folder per run with the kit's `.spiceinit`, corner and mismatch sections, one thread per run, runs side by side, a step limit per run |
+| `estack derive` (`estack/derive.py`) | the one-capacitor cycle from charge conservation in sympy, checked in ngspice with ideal switches |
 | Layout primitives (`estack/layout/primitives.py`) | multi-finger sg13_hv NMOS and PMOS, isolated NMOS, ptap and ntap rings, contacts and vias, pins |
 | Output stack `powering8m_stack` | xschem schematic, layout, stack and share-up benches |
 | Guard-ring check (`make check-rings`) | fails any MOS device that no guard ring of the right type encloses |
 | Everything else of the plan | open, one row each in `signoff/pending` |
 
-`estack draw powering8m` writes `build/gds/powering8m_stack.gds`. The other subcommands (`derive`, `size`, `bench`, `signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet.
+`estack draw powering8m` writes `build/gds/powering8m_stack.gds`. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). The other subcommands (`size`, `bench`, `signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet.
+
+## Design configurations
+
+A design is described by `designs/NAME.toml`. Every physical value is a string with its unit.
+
+| Key | Meaning | Units | Range |
+|---|---|---|---|
+| `kit` | process kit | | `ihp-sg13g2` |
+| `load.cp` | transducer capacitance | fF, pF, nF | above 0, at most 1 nF |
+| `load.rp` | series resistance, only where the element has one | Ohm, kOhm, MOhm | above 0, at most 10 MOhm |
+| `drive.frequency` | drive frequency | kHz, MHz, GHz | above 0, at most 100 MHz |
+| `drive.vddh` | high supply | mV, V | above 0, at most 6.6 V |
+| `footprint.width`, `footprint.height` | cell outline | um, mm | above 0, at most 10 mm |
+| `targets.rise`, `targets.fall` | 10-90 % edge times that sizing aims at | ps, ns, us | above 0, below half the period |
+| `targets.power_ratio` | supply power against the class-D reference | a plain number | above 0, below 1 |
+| `targets.reason` | where the targets come from | text | not empty |
+
+A missing key, an unknown key, a wrong type, a value out of range, an unknown unit or an unknown kit stops every command with a message that names the file and the key, and nothing is written. The targets of powering8m equal the limits of its specification. stim15m has no locked specification, so its file gives its own targets and their reason.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| `estack/` | the package: command line, device tables, layout primitives and cells, ring check |
-| `designs/` | per design its device tables and xschem schematics |
+| `estack/` | the package: command line, design configurations, ngspice runner, cycle derivation and its deck template (`estack/decks/`), device tables, layout primitives and cells, ring check |
+| `designs/` | the design configurations, and per design its device tables and xschem schematics |
 | `benches/` | ngspice decks that the sign-off runs |
 | `signoff/` | the sign-off configuration, the locked limits, the open list |
 | `tests/` | pytest suites, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` (planted patches) |
-| `doc/` | the review table |
+| `doc/` | the review table and the user guide to the cycle derivation |

@@ -249,9 +249,9 @@ def check_jobs(design, cycle, ratios=CHECK_RATIOS):
         number = evaluate(cycle, design, ratio * design.cp)
 
         # from 0 V, run until the map is within 1e-5 and measure the last period
-        residue = max(number["gain"], 1e-300)
-        cold = max(3, 1 + math.ceil(math.log(1e-5) / math.log(residue))) if number["gain"] > 0 \
-            else 3
+        cold = 3
+        if number["gain"] > 0:
+            cold = max(cold, 1 + math.ceil(math.log(1e-5) / math.log(number["gain"])))
         for start, level, periods in (("settled", number["v1"], 3), ("discharged", 0.0, cold)):
             label = f"{design.name}-c1x{ratio:g}-{start}"
             jobs.append((ratio, start, number, periods,

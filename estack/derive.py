@@ -173,7 +173,7 @@ def deck(design, c1, start, periods):
         marks=marks, last=marks[-1])
 
 
-def simulated(figures, periods, vddh):
+def simulated(figures, periods):
     """Last-period figures of an ideal run, named as the derivation names them."""
     names = [f"{level}_{period}" for period in range(1, periods + 1) for level in ("v2", "v1")]
     names += ["out_su", "out_high", "out_low", "vddh_charge", "vddh_energy"]
@@ -267,7 +267,7 @@ def check(design, parent, ratios=CHECK_RATIOS, workers=None):
     results = spice.run_all([job for *_, job in planned], parent, workers)
     runs = []
     for (ratio, start, number, periods, _), result in zip(planned, results):
-        measured = simulated(result.figures, periods, design.vddh)
+        measured = simulated(result.figures, periods)
         runs.append(CheckRun(ratio, start, number, measured, compare(number, measured),
                              result.deck))
     return runs

@@ -66,9 +66,12 @@ class Result:
     log: str
 
 
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
 def kit_folder():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / KIT / "libs.tech" / "ngspice"
+    return kit_root() / KIT / "libs.tech" / "ngspice"
 
 
 def header(job):
@@ -170,7 +173,7 @@ def figures_of(log, deck, expect=(), steps=None, status=0):
 def run(job, parent):
     """Run one job in parent/label, on one thread, and return its figures."""
     deck = prepare(job, Path(parent) / job.label)
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_folder().parents[2]),
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root()),
                        OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,

@@ -205,7 +205,7 @@ def ideal_output(order):
 def test_run_figures_in_either_order(order):
     print(f"ideal run output with {order[0]} first")
     figures = spice.figures_of(ideal_output(order), "ideal")
-    measured = derive.simulated(figures, 3, 6.6)
+    measured = derive.simulated(figures, 3)
     assert measured["v1"] == pytest.approx(4.4 - 0.1 / 3)
     assert measured["v2"] == pytest.approx(2.2 - 0.1 / 3)
     assert measured["levels"][0] == pytest.approx((2.1, 4.3))
@@ -215,7 +215,7 @@ def test_run_output_missing_a_period_fails():
     print("ideal run output without v1 of the last period")
     text = ideal_output(("v2", "v1")).replace("v1_3 =", "w1_3 =")
     with pytest.raises(derive.CheckError, match="printed no v1_3"):
-        derive.simulated(spice.figures_of(text, "ideal"), 3, 6.6)
+        derive.simulated(spice.figures_of(text, "ideal"), 3)
 
 
 @pytest.mark.parametrize("cut, message", [

@@ -3,12 +3,16 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 DESIGN := powering8m
-CELLS := $(DESIGN)_stack
+BLOCKS := stack stack_drive share_down share_up level3_na level3_pb share_drive storage \
+	classd_stack core classd
+CELLS := $(DESIGN) $(BLOCKS:%=$(DESIGN)_%)
+DRAWN := $(DESIGN)_stack
+VIEWS := $(wildcard designs/$(DESIGN)/*.sch designs/$(DESIGN)/*.sym)
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all setup netlist gds check-rings test signoff clean
+.PHONY: all setup schematics netlist gds check-rings test signoff clean
 
 all: setup netlist gds
 
@@ -19,17 +23,22 @@ build/setup.done: pyproject.toml .ci/setup
 	.ci/setup
 	@mkdir -p build && touch $@
 
+# rewrite the committed schematics and the pulse bench from the sizing
+schematics:
+	$(PYTHON) -m estack.cli schematics $(DESIGN)
+
 netlist: $(NETLISTS)
 
-build/netlist/%.spice: designs/$(DESIGN)/%.sch
+build/netlist/%.spice: designs/$(DESIGN)/%.sch $(VIEWS)
 	@mkdir -p build/netlist "$(HOME)/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/designs/$(DESIGN) \
+		xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' \
 		-o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* into $@"; rm -f $@; exit 1; }
 
 gds: $(LAYOUTS)
 
-build/gds/$(DESIGN)_stack.gds: designs/$(DESIGN)/stack.toml $(wildcard estack/layout/*.py) estack/sizes.py
+build/gds/$(DESIGN)_stack.gds: designs/$(DESIGN)/sizing.json $(wildcard estack/layout/*.py) estack/sizing.py
 	$(PYTHON) -m estack.cli draw $(DESIGN)
 
 check-rings: $(LAYOUTS)

@@ -111,11 +111,93 @@ Cases 13 to 16 were found by reading the plan a second time, without simulation.
      - With its p-well tied to x as in the plan, MN2 is forward-biased against out during share-up, when x rises above out. This turns on the vertical NPN formed by out (n+), the p-well and the nBuLay on vddh. The MOS model contains the junction diode but no bipolar device, so simulation books the current as recovered charge. In the share_up bench (stand-in SW of 30 um gated to VDDH, C1 = 10 pF starting from 0.43 VDDH, MN2 72 um), x rose above out by 0.61 V at tt, 0.68 V at ss and 0.56 V at ff (reference run). That is the forward bias a p-well tied to x would see.
      - Flatters the power row.
      - MN2's p-well (net bw) is tied to the lower of x and out by two small cross-coupled isolated NMOS, 2 um each. MB1 connects x to bw and is gated by out, and MB2 connects out to bw and is gated by x. This is the same self-body bias the plan gives the share-up switch.
-     - Row ``share_up_well_forward`` (at most 0.4 V, binding, share_up bench). The worst forward bias of the p-well is 0.07 V at tt, 0.11 V at ss and 0.06 V at ff (reference run). The fault ``well_on_x`` ties the p-well to x in the layout and fails the row with 0.51 to 0.59 V. The junction diodes of the isolated wells are in neither the schematic nor the extraction.
-     - Fixed.
+     - Row ``pulse_well_mn2`` of the pulse bench (at most 0.4 V), 0.33 to 0.38 V on the schematic over the 18 points (power-core run). The share_up bench that first covered this case exercised a share-up path through MN2 that the direct share paths removed, so it was retired. The fault ``well_on_x`` now ties MN2's bulk to x in the generated schematic and escapes with 0.0008 V, because x never rises above out in the direct-share cycle (``powering8m:faults:well_on_x``). The junction diodes of the isolated wells are in neither the schematic nor the extraction.
+     - Fixed for the stack. The tie to x is harmless in the present cycle.
    * - 16
      - When KY turns on with PD, it drains out through MP2 into VDDM, and only the ideal source of the bench absorbs that charge. With KY on 0.2 ns after MN1 (fault ``keeper_early`` of the reference run), the stack returned 3.2 to 3.9 % of Cp VDDH per cycle into VDDM, 0.62 pC at ss.
      - A real VDDM supply cannot sink the charge.
      - KY turns on 2 ns after MN1, once out is below VDDM at every corner. The stack then returns only the charge of node y from VDDM + \|Vtp\| down to VDDM. That is 0.04 pC (0.25 % of Cp VDDH) at ss, 0.02 pC (0.14 %) at tt and 0.02 pC (0.09 %) at ff (reference run).
-     - Row ``stack_vddm_return`` (at most 1 % of Cp VDDH, binding). For the unit, the pulse bench must fail when the net VDDM charge per cycle flows into the supply, and that rule waits in ``powering8m:spec:crowbar``.
-     - Fixed in the stack bench, still open for the unit.
+     - Row ``stack_vddm_return`` (at most 1 % of Cp VDDH, binding). For the unit, row ``pulse_return_vddm`` of the pulse bench fails on any net charge back into VDDM. It reads 0 pC at all 18 points on the schematic (power-core run).
+     - Fixed.
+
+Findings on the share paths
+---------------------------
+
+Findings 17 to 27 came from simulating the first revision of the share paths and the three studies that followed it (tt, ss at 70 °C and 6.27 V, ff at 0 °C, gate drivers on the real rails, a class-D reference matched in edge rate, and the net charge of every rail counted). The project's figures in the last column come from ``signoff run signoff/powering8m.toml`` on the power-core schematics, called the power-core run below, and from the side runs of ``doc/side_runs.rst``. The power-core run measures at the six temperature and supply points of each corner, while the studies ran one point per corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 27 24 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 17
+     - Sharing down through MP2 and the pair PS1, PS2 left out at 4.83 V after SD and V2 at 1.73 V. Every device of that path is a follower with its gate at VDDM, and wider devices only added gate charge. The ratio was 0.854 against a class-D of the same device sizes.
+     - Blocks the power row.
+     - The share paths pass no fixed-gate device (finding 21).
+     - Row ``power`` on the schematic, at most 0.656 over 18 points (power-core run).
+     - Fixed, open until drawn.
+   * - 18
+     - Against a class-D matched in edge rate the same unit gave 0.93, because a slow reference uses small devices and draws little besides the load.
+     - Blocks the power row.
+     - The reference is matched in edge rate, and every ratio is quoted against that reference only.
+     - The bench prints ``ref_rise_ns`` and ``ref_fall_ns`` beside the unit's. At tt, 6.6 V, 0 °C the reference rises in 7.13 ns against the unit's 6.93 ns (power-core run).
+     - Fixed.
+   * - 19
+     - The midpoint q of the old share-down path overshot at the start of SD, and PS2 saw 3.94 to 4.33 V.
+     - Degrades soa_vds.
+     - PS1 and PS2 are gone. Each midpoint of the new paths (m, n) is held at VDDM by its keeper until its path conducts, and the bench reads every device.
+     - Row ``soa_vds``. The share devices stay below 3.3 V at 6.6 V, and the worst device is NL of NA's three-level driver (``powering8m:spec:soa_vds/schematic``).
+     - Fixed for the share paths.
+   * - 20
+     - At the start of PU, y rose to 5.8 V while out sat at 1.73 V, so MP2 saw 4.07 V. A weaker MP1 fixed it but stretched the ss rise from 9.88 to 12.0 ns.
+     - Degrades soa_vds and the rise.
+     - PU now starts from V2 near VDDM. ``estack size`` is to hold MP1's drive and gate slew together with V2 and the rise.
+     - Rows ``soa_vds`` and ``rise``. MP2 is not the worst device in any run, and V2 is 2.40 to 2.99 V (power-core run). The size constraint test waits in ``estack:size``.
+     - Fixed, constraint open.
+   * - 21
+     - Three share topologies were simulated against edge-matched references. Fixed-gate shares gave 0.773, 0.791 and 0.764, bootstrapped switches 0.811 to 0.818, and the direct paths 0.709, 0.727 and 0.709 with V2 = 2.88 V at tt, a 9.43 ns rise at ss and 3.40 to 3.42 V of coupling overshoot at 6.6 V.
+     - Decides the architecture.
+     - The direct paths (NA and NB down, PB and PA up, kept midpoints, three-level drivers) are the design. The fixed-gate variant is the recorded fallback.
+     - The generated schematics of ``powering8m_core`` and the pulse bench. Rows ``power``, ``power_stretch``, ``rise`` and the soa rows.
+     - Built.
+   * - 22
+     - VDDL took back 0.71 pC net per cycle at tt, because the NB and PA gates discharged from VDDM into VDDL.
+     - Fails the return row at every corner.
+     - The NB and PA drivers discharge into vss through a 2 um switch cascoded by a 3 um NMOS at VDDM, and a 1.5 um VDDL device finishes the level. Every rail's net charge at or above zero is a row.
+     - Rows ``pulse_return_vddh``, ``pulse_return_vddm`` and ``pulse_return_vddl``. VDDH and VDDM return nothing. VDDL still takes back up to 0.090 pC at every 70 °C point, because the upper-cascode controls of both three-level drivers discharge from VDDM into VDDL (``powering8m:spec:pulse_return_vddl/schematic``).
+     - Fixed for NB and PA, open for the three-level drivers.
+   * - 23
+     - An sg13_hv delay chain was 1.31 times slower at ss and 0.84 times as slow at ff as at tt. With ts set at tt the ss rise grows from 9.43 to about 10.9 ns. The study also held VDDL at 1.2 V at 6.27 V.
+     - Blocks the rise row or the stretch row.
+     - The bench scales VDDL with the supply, and its phase offsets carry a factor ``dl`` for a side run. ``estack size`` is to model ts and td per corner.
+     - A side run measured the chain at 1.291 (ss) and 0.848 (ff) and put the ss rise at 9.51 ns with ``dl = 1.291``, against 8.86 ns with fixed offsets (``doc/side_runs.rst``). Row ``rise`` and ``estack:size``.
+     - Measured, sizing open.
+   * - 24
+     - The precharge through KN and PA took 108 ns at tt and 148 ns at ss, and nothing held off the first share. From s = 2.0 V, NA saw 3.69 V of Vgs and 4.02 V of Vgb.
+     - Fails the start-up rows at nominal supply.
+     - A precharge path of its own, and the first SU held off until s is within 0.3 V of VDDM.
+     - ``powering8m:spec:startup_vgs``, ``startup_vds`` and ``startup_vgb``.
+     - Not built yet.
+   * - 25
+     - The schematic unit ran 3.8 s a period, and an extracted three-period run with the reference was expected near 100 s.
+     - Blocks CI.
+     - Start from settled voltages, keep the first of three periods out of the measurement, and time one run.
+     - One schematic pulse run takes 16 to 19 s on one thread at ss, and the whole sign-off with 51 pulse runs and 7 faults took about 9 minutes on 8 cores (power-core run). The extracted run waits for ``estack:draw``.
+     - Open until drawn.
+   * - 26
+     - The study's reference turned KY fully on with out still at 6.07 V, so it took 0.85 pC back into VDDM, and KX charged out from VDDM, so VDDH gave less than Cp VDDH.
+     - Distorts the power row.
+     - The reference has keeper taps of its own, 6 ns after its switches, and its ratios are quoted against it.
+     - The bench prints the reference's rail charges and the out level at its keeper taps. Its KX turns on with out at 3.28 to 6.18 V and its KY with out at 0.54 to 2.51 V, on the right side of VDDM at every point. The reference still returns 0.15 to 0.22 pC per cycle into VDDM (its node y), which counts as no credit.
+     - Fixed.
+   * - 27
+     - The requoted study gave 0.684, 0.687 and 0.687 at tt, ss and ff, with VDDL net +0.03 to +0.08 pC. The unit's own KX still turned on with out below VDDM, and 0.1 V of coupling overshoot remained at 6.6 V.
+     - Record of the plan's figures.
+     - KX's tap is 1 ns after MP1, and the bench prints out at that moment. The overshoot is reported, not hidden.
+     - The bench gives 0.628 to 0.656 with no shifter energy charged. Charging the study's 0.2 pJ per shifter edge would add about 0.05. The unit's KX turns on with out at 3.25 to 4.55 V, above VDDM at every point. A side run found that slower source edges move the overshoot between devices without lowering it (``doc/side_runs.rst``).
+     - Recorded.

@@ -4,11 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from estack.sizes import TableError
-
 PLANNED = {
     "size": "the four-loss model and the xschem schematics (estack:size)",
-    "bench": "the pre-layout runs over corners and mismatch (estack:bench)",
     "signoff": "the build-then-sign-off step (estack:draw, estack:views)",
     "views": "the xschem symbol, LEF and Verilog-A views (estack:views)",
     "datasheet": "the datasheet from the sign-off report (estack:views)",
@@ -26,18 +23,15 @@ def project_root():
 
 
 def draw(args):
-    root = project_root()
-    table = root / "designs" / args.design / "stack.toml"
-    if not table.is_file():
-        print(f"estack draw: {table} is missing, so design {args.design!r} has no stack to draw",
-              file=sys.stderr)
-        return 1
-
-    # the table is read and checked before anything is drawn or written
     from estack.layout import stack
+    from estack.sizing import SizingError
+
+    root = project_root()
+
+    # the sizing is read and checked, and the cell drawn, before anything is written
     try:
         path = stack.write(args.design, root)
-    except TableError as error:
+    except SizingError as error:
         print(f"estack draw: {error}", file=sys.stderr)
         return 1
     print(f"estack draw: wrote {path.relative_to(root)}")
@@ -98,6 +92,70 @@ def derive(args):
     return 0 if held else 1
 
 
+def write_schematics(args):
+    from estack import pulse, schematics
+    from estack.sizing import SizingError, load_sizing
+
+    root = project_root()
+    source = root / "designs" / args.design / "sizing.json"
+    if not source.is_file():
+        print(f"estack schematics: {source} is missing, so design {args.design!r} has no sizing",
+              file=sys.stderr)
+        return 1
+
+    # every view is built in memory before any file is written
+    command = f"estack schematics {args.design}"
+    try:
+        sizing = load_sizing(source)
+        if sizing.design != args.design:
+            raise SizingError(f"{source}: design = {sizing.design!r}, not {args.design!r}")
+        found = schematics.blocks(sizing)
+        deck = pulse.bench(sizing, found, command, source.relative_to(root))
+        written = schematics.write_views(found, source.parent, command, source.relative_to(root))
+        bench = root / "benches" / "pulse.sp"
+        bench.write_text(deck)
+        written.append(bench)
+    except (SizingError, ValueError) as error:
+        print(f"estack schematics: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"estack schematics: wrote {path.relative_to(root)}")
+    return 0
+
+
+def bench(args):
+    import subprocess
+
+    root = project_root()
+    config = Path("signoff") / f"{args.design}.toml"
+    if not (root / config).is_file():
+        print(f"estack bench: {root / config} is missing, so design {args.design!r} has no benches",
+              file=sys.stderr)
+        return 1
+    corners = [corner.strip() for corner in args.corners.split(",")]
+    if not all(corners):
+        print(f"estack bench: --corners = {args.corners!r} must name corners, such as tt,ss,ff",
+              file=sys.stderr)
+        return 1
+    if args.mc is not None and args.mc < 0:
+        print(f"estack bench: --mc = {args.mc} is out of range (0 or more samples)", file=sys.stderr)
+        return 1
+
+    # one schematic run of the pulse bench per corner, output passed through
+    worst = 0
+    for corner in corners:
+        command = ["signoff", "sim", str(config), "pulse", "--schematic", "--corner", corner]
+        if args.mc is not None:
+            command += ["--samples", str(args.mc)]
+        try:
+            status = subprocess.run(command, cwd=root).returncode
+        except FileNotFoundError:
+            print("estack bench: the signoff command is not installed", file=sys.stderr)
+            return 1
+        worst = max(worst, status)
+    return worst
+
+
 def not_built(args):
     print(f"estack {args.command}: not built yet: {PLANNED[args.command]} is on signoff/pending",
           file=sys.stderr)
@@ -120,6 +178,18 @@ def main(argv=None):
     deriving.add_argument("--check", action="store_true",
                           help="compare V1, V2 and the VDDH energy with ideal switches in ngspice")
     deriving.set_defaults(run=derive)
+
+    writing = commands.add_parser(
+        "schematics", help="write a design's xschem schematics and its pulse bench from sizing.json")
+    writing.add_argument("design")
+    writing.set_defaults(run=write_schematics)
+
+    benching = commands.add_parser(
+        "bench", help="run the pulse bench on the schematic through signoff sim, corner by corner")
+    benching.add_argument("design")
+    benching.add_argument("--corners", default="tt,ss,ff", help="corners, comma-separated (tt,ss,ff)")
+    benching.add_argument("--mc", type=int, help="mismatch samples per corner (signoff's --samples)")
+    benching.set_defaults(run=bench)
 
     for name, what in PLANNED.items():
         planned = commands.add_parser(name, help=f"not built yet: {what}")

@@ -173,18 +173,3 @@ def test_truncated_stack_deck_is_void(tmp_path, inside_line):
         print(f"  {fault}")
     print(f"  figures still printed: {', '.join(sorted(run.figures)) or 'none'}")
     assert run.void
-
-
-@pytest.mark.parametrize("cells, over_out, over_x", [
-    ("share_up_over_out.spice", 0.30, 0.10),
-    ("share_up_over_x.spice", 0.10, 0.30),
-])
-def test_share_up_well_forward_takes_the_larger(tmp_path, cells, over_out, over_x):
-    print(f"share_up.sp on {cells}")
-    run = run_deck(tmp_path, deck_body("share_up.sp"), CASES / cells)
-    compare(run, {
-        "fwd_out_v": over_out,
-        "fwd_x_v": over_x,
-        "x_over_out_v": over_out - over_x,
-        "well_forward_v": max(over_out, over_x),
-    })

@@ -1,5 +1,7 @@
 """estack command line."""
 
+import json
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -7,15 +9,20 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizing"
 
 
-def estack(*args, cwd=ROOT):
+def estack(*args, cwd=ROOT, path=None):
+    # Import this checkout's package even where it isn't installed or another copy is.
+    paths = [str(ROOT), *filter(None, [os.environ.get("PYTHONPATH")])]
+    environment = {**os.environ, "PYTHONPATH": os.pathsep.join(paths)}
+    if path:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
     return subprocess.run([sys.executable, "-m", "estack.cli", *args], cwd=cwd,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=environment)
 
 
-@pytest.mark.parametrize("command", ["size", "bench", "signoff", "views",
-                                     "datasheet", "extract"])
+@pytest.mark.parametrize("command", ["size", "signoff", "views", "datasheet", "extract"])
 def test_planned_command_exits_2(command):
     print(f"estack {command}")
     result = estack(command, "powering8m")
@@ -25,8 +32,10 @@ def test_planned_command_exits_2(command):
 
 def test_draw_of_unknown_design_names_the_file():
     result = estack("draw", "nodesign")
+    print(result.stderr.strip())
     assert result.returncode == 1
-    assert "designs/nodesign/stack.toml is missing" in result.stderr
+    assert result.stderr.startswith(f"estack draw: {ROOT / 'designs' / 'nodesign' / 'sizing.json'}: ")
+    assert "can't be read" in result.stderr
 
 
 def test_draw_outside_a_project_fails(tmp_path):
@@ -35,15 +44,118 @@ def test_draw_outside_a_project_fails(tmp_path):
     assert "no project found" in result.stderr
 
 
-def test_draw_with_a_bad_table_loses_nothing(tmp_path):
-    design = tmp_path / "designs" / "broken"
+def project(tmp_path, case=None):
+    """A bare project whose powering8m sizing is a copy of a case, or missing."""
+    design = tmp_path / "designs" / "powering8m"
     design.mkdir(parents=True)
     (tmp_path / "signoff").mkdir()
-    table = ROOT / "tests" / "cases" / "stack_tables" / "negative_width.toml"
-    (design / "stack.toml").write_text(table.read_text())
-    result = estack("draw", "broken", cwd=tmp_path)
+    if case:
+        (design / "sizing.json").write_bytes((CASES / case).read_bytes())
+    return design / "sizing.json"
+
+
+def test_draw_writes_the_stack(tmp_path):
+    project(tmp_path, "valid.json")
+    result = estack("draw", "powering8m", cwd=tmp_path)
+    print(result.stdout.strip())
+    assert result.returncode == 0
+    assert result.stdout == "estack draw: wrote build/gds/powering8m_stack.gds\n"
+    assert (tmp_path / "build" / "gds" / "powering8m_stack.gds").is_file()
+
+
+REFUSED = {
+    None: "can't be read",
+    "negative_width.json": "cells.powering8m_stack.MN1.w = -10.0 is out of range",
+    "garbled.json": "not valid JSON",
+    "stack_mn2_not_isolated.json": "cells.powering8m_stack.MN2.isolated = false",
+    "stack_without_mb2.json": "cells.powering8m_stack.MB2 is missing",
+    "no_stack_cell.json": "cells.powering8m_stack is missing",
+}
+
+
+@pytest.mark.parametrize("case", list(REFUSED), ids=lambda case: case or "missing")
+def test_draw_with_a_bad_sizing_writes_nothing(tmp_path, case):
+    source = project(tmp_path, case)
+    before = source.read_bytes() if case else None
+    result = estack("draw", "powering8m", cwd=tmp_path)
     print(result.stderr.strip())
     assert result.returncode == 1
-    assert "device.MN1.w = -24.0 is out of range" in result.stderr
-    assert (design / "stack.toml").read_text() == table.read_text()
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"estack draw: {source}: ")
+    assert REFUSED[case] in result.stderr
+    assert (source.read_bytes() if case else None) == before
     assert not (tmp_path / "build").exists()
+
+
+def test_draw_of_a_stack_that_does_not_fit_writes_nothing(tmp_path):
+    source = project(tmp_path)
+    sizing = json.loads((CASES / "valid.json").read_text())
+    sizing["cells"]["powering8m_stack"]["MB1"]["w"] = 2.5
+    source.write_text(json.dumps(sizing))
+    result = estack("draw", "powering8m", cwd=tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert result.stderr.startswith(f"estack draw: {source}: cells.powering8m_stack can't be drawn")
+    assert "MB1: w = 2.5 um per finger is too wide" in result.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def stand_in_signoff(folder, status=0):
+    """A signoff on PATH that logs its arguments and prints a fixed line."""
+    folder.mkdir(exist_ok=True)
+    script = folder / "signoff"
+    script.write_text("#!/bin/sh\n"
+                      f'echo "$@" >> "{folder / "calls"}"\n'
+                      'echo "pulse $6: rise_ns=7.1 from the stand-in"\n'
+                      f"exit {status}\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_bench_runs_signoff_sim_per_corner_and_passes_its_output(tmp_path):
+    folder = stand_in_signoff(tmp_path / "bin")
+    result = estack("bench", "powering8m", "--corners", "tt,ss,ff", path=folder)
+    print(result.stdout.strip())
+    assert result.returncode == 0
+    calls = (folder / "calls").read_text().splitlines()
+    assert calls == [f"sim signoff/powering8m.toml pulse --schematic --corner {corner}"
+                     for corner in ("tt", "ss", "ff")]
+    assert result.stdout.splitlines() == [f"pulse {corner}: rise_ns=7.1 from the stand-in"
+                                          for corner in ("tt", "ss", "ff")]
+
+
+def test_bench_mc_adds_samples(tmp_path):
+    folder = stand_in_signoff(tmp_path / "bin")
+    result = estack("bench", "powering8m", "--corners", "ss", "--mc", "30", path=folder)
+    assert result.returncode == 0
+    calls = (folder / "calls").read_text().splitlines()
+    assert calls == ["sim signoff/powering8m.toml pulse --schematic --corner ss --samples 30"]
+
+
+def test_bench_returns_the_worst_status(tmp_path):
+    folder = stand_in_signoff(tmp_path / "bin", status=1)
+    result = estack("bench", "powering8m", "--corners", "tt", path=folder)
+    assert result.returncode == 1
+
+
+@pytest.mark.parametrize("args, says", [
+    (["nodesign"], "signoff/nodesign.toml is missing"),
+    (["powering8m", "--corners", "tt,,ff"], "--corners = 'tt,,ff' must name corners"),
+    (["powering8m", "--corners", ""], "--corners = '' must name corners"),
+    (["powering8m", "--mc", "-1"], "--mc = -1 is out of range"),
+])
+def test_bench_refuses_bad_input_before_any_run(tmp_path, args, says):
+    folder = stand_in_signoff(tmp_path / "bin")
+    result = estack("bench", *args, path=folder)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert says in result.stderr
+    assert not (folder / "calls").exists()
+
+
+def test_bench_mc_must_be_a_whole_number(tmp_path):
+    folder = stand_in_signoff(tmp_path / "bin")
+    result = estack("bench", "powering8m", "--mc", "three", path=folder)
+    assert result.returncode == 2
+    assert "invalid int value" in result.stderr
+    assert not (folder / "calls").exists()

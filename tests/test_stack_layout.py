@@ -9,17 +9,18 @@ import klayout.db as db
 import pytest
 
 from estack.layout import layers, primitives, stack
-from estack.sizes import load_devices
+from estack.sizing import SizingError, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-TABLE = ROOT / "designs" / "powering8m" / "stack.toml"
+SIZING = ROOT / "designs" / "powering8m" / "sizing.json"
+CASES = ROOT / "tests" / "cases" / "sizing"
 DRAWN = {"Metal1": layers.METAL1, "Metal2": layers.METAL2, "Metal3": layers.METAL3, "Metal4": layers.METAL4,
          "Metal5": layers.METAL5, "TopMetal1": layers.TOPMETAL1}
 
 
 @pytest.fixture(scope="module")
 def devices():
-    return load_devices(TABLE)
+    return stack.stack_devices(load_sizing(SIZING))
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +45,7 @@ def labels(cell, layer):
 
 
 # gates
-def test_one_gate_per_finger_with_table_size(cell, devices):
+def test_one_gate_per_finger_at_its_size(cell, devices):
     activ, poly = merged(cell, layers.ACTIV), merged(cell, layers.GATPOLY)
     dbu = cell.layout().dbu
     found = Counter()
@@ -74,12 +75,12 @@ def test_gate_area_totals(cell, devices):
     dbu = cell.layout().dbu
     total = poly_over_activ.area() * dbu * dbu
     wanted = sum(device["w"] * device["l"] for device in devices.values())
-    print(f"gate area {total:g} um2, table {wanted:g} um2")
+    print(f"gate area {total:g} um2, sizing {wanted:g} um2")
     assert total == pytest.approx(wanted, abs=1e-6)
 
 
 # sizes below the kit's minimum
-def test_short_nmos_in_table_is_refused(devices):
+def test_short_nmos_in_sizing_is_refused(devices):
     wrong = copy.deepcopy(devices)
     wrong["MN1"]["l"] = 0.4
     with pytest.raises(ValueError, match=r"MN1: l = 0.4 um is below the 0.6 um minimum of sg13_hv_nmos"):
@@ -129,15 +130,70 @@ def test_metal5_and_above_stay_free(cell):
         assert merged(cell, layer).is_empty()
 
 
+# bulk switch widths
+def with_switches(devices, width):
+    sized = copy.deepcopy(devices)
+    for name in ("MB1", "MB2"):
+        sized[name]["w"] = width
+    return sized
+
+
+@pytest.mark.parametrize("width", [1.0, 2.0])
+def test_bulk_switches_draw(devices, width):
+    layout = stack.draw(with_switches(devices, width))
+    top = layout.cell(stack.CELL)
+    print(f"MB1 and MB2 at {width:g} um: {top.dbbox().width():g} x {top.dbbox().height():g} um")
+    assert top.dbbox().width() > 0
+
+
+@pytest.mark.parametrize("width, reason", [
+    (0.9, r"MB1: w = 0.9 um per finger is too narrow to put its gate strip on its band"),
+    (2.5, r"MB1: w = 2.5 um per finger is too wide, its gate strip comes within 0.21 um of MN2's"),
+])
+def test_bulk_switch_that_does_not_fit_is_refused(devices, width, reason):
+    print(f"MB1 and MB2 at {width:g} um")
+    with pytest.raises(ValueError, match=reason):
+        stack.draw(with_switches(devices, width))
+
+
+# floorplan against the sizing
+REFUSED = {
+    "stack_mn2_not_isolated.json": "cells.powering8m_stack.MN2.isolated = false, the floorplan draws it in "
+                                   "an isolated p-well",
+    "stack_without_mb2.json": "cells.powering8m_stack.MB2 is missing, the floorplan draws",
+    "no_stack_cell.json": "cells.powering8m_stack is missing",
+}
+
+
+@pytest.mark.parametrize("name", sorted(REFUSED))
+def test_stack_the_floorplan_does_not_draw_is_refused(name):
+    print(f"sizing case {name}")
+    with pytest.raises(SizingError) as error:
+        stack.stack_devices(load_sizing(CASES / name))
+    print(f"  {error.value}")
+    assert str(error.value).startswith(f"{CASES / name}: ")
+    assert REFUSED[name] in str(error.value)
+
+
 # writing
-def test_write_creates_gds(tmp_path):
+@pytest.mark.parametrize("source", [SIZING, CASES / "valid.json"], ids=["powering8m", "valid"])
+def test_write_creates_gds(tmp_path, source):
     design = tmp_path / "designs" / "powering8m"
     design.mkdir(parents=True)
-    shutil.copy(TABLE, design / "stack.toml")
+    shutil.copy(source, design / "sizing.json")
     path = stack.write("powering8m", tmp_path)
-    print(f"wrote {path}")
+    print(f"wrote {path} from {source.name}")
     assert path == tmp_path / "build" / "gds" / "powering8m_stack.gds"
 
     layout = db.Layout()
     layout.read(str(path))
     assert [top.name for top in layout.top_cells()] == [stack.CELL]
+
+
+def test_write_refuses_another_design(tmp_path):
+    design = tmp_path / "designs" / "stim15m"
+    design.mkdir(parents=True)
+    shutil.copy(CASES / "valid.json", design / "sizing.json")
+    with pytest.raises(SizingError, match=r"sizing.json: design = 'powering8m', not 'stim15m'"):
+        stack.write("stim15m", tmp_path)
+    assert not (tmp_path / "build").exists()

@@ -4,7 +4,7 @@ import pathlib
 
 import klayout.db as db
 
-from estack.sizes import load_devices
+from estack.sizing import SizingError, load_sizing
 
 from . import layers
 from . import primitives as p
@@ -33,7 +33,7 @@ RING_GAP = 0.30
 WELL_GAP = 0.62
 TAP_TO_WELL = 0.62
 DEVICE_GAP = 0.30
-SWITCH_OVERHANG = 0.10
+SWITCH_REACH = 0.60
 ISOLATION = p.TAP + p.NWELL_TO_TAP + p.NWELL_OVER_TAP + p.TAP + p.NWELL_OVER_TAP
 
 # KX's n-well is on vddm, so it keeps NBL.d (2.2 um) from the isolated nBuLay
@@ -50,6 +50,7 @@ GATE_NEAR = 0.205
 GATE_FAR = 0.80
 TRUNK = 1.0
 PIN = 1.0
+METAL2_SPACE = 0.21
 
 
 def finger_width(device):
@@ -64,23 +65,41 @@ def centre(low, high):
     return (low + high) // 2 // p.GRID * p.GRID
 
 
-def check_table(devices):
-    """Refuse a table that this floorplan does not draw."""
-    if set(devices) != set(FLOORPLAN):
-        raise ValueError(f"the floorplan draws {', '.join(FLOORPLAN)}, the table has {', '.join(devices)}")
-    for name, (kind, isolated, pins) in FLOORPLAN.items():
+def pins(name):
+    return FLOORPLAN[name][2]
+
+
+def check_devices(devices):
+    """Refuse devices that this floorplan does not draw, naming the device and key."""
+    for name in FLOORPLAN:
+        if name not in devices:
+            raise ValueError(f"{name} is missing, the floorplan draws {', '.join(FLOORPLAN)}")
+    for name in devices:
+        if name not in FLOORPLAN:
+            raise ValueError(f"{name} is not drawn, the floorplan draws {', '.join(FLOORPLAN)}")
+    for name, (kind, isolated, _) in FLOORPLAN.items():
         device = devices[name]
-        if not device["model"].endswith(kind):
-            raise ValueError(f"{name}: the floorplan draws an sg13_hv_{kind}, the table has {device['model']}")
-        if bool(device.get("isolated", False)) != isolated:
-            raise ValueError(f"{name}: the floorplan draws it {'in' if isolated else 'outside'} an isolated p-well")
-        if device["pins"] != pins:
-            raise ValueError(f"{name}: the floorplan routes pins {pins}, the table has {device['pins']}")
+        if device["model"] != f"sg13_hv_{kind}":
+            raise ValueError(f"{name}.model = {device['model']!r}, the floorplan draws an sg13_hv_{kind}")
+        sized = bool(device.get("isolated", False))
+        if sized != isolated:
+            raise ValueError(f"{name}.isolated = {str(sized).lower()}, the floorplan draws it "
+                             f"{'in' if isolated else 'outside'} an isolated p-well")
+
+
+def stack_devices(sizing):
+    """The stack's devices from a checked sizing, refused with the file and key if not drawable."""
+    devices = sizing.devices(CELL)
+    try:
+        check_devices(devices)
+    except ValueError as error:
+        raise SizingError(f"{sizing.path}: cells.{CELL}.{error}") from None
+    return devices
 
 
 class Stack:
     def __init__(self, devices):
-        check_table(devices)
+        check_devices(devices)
         self.devices = devices
         self.layout = db.Layout()
         self.layout.dbu = 0.001
@@ -115,13 +134,15 @@ class Stack:
         mn2 = self.place("MN2", ISOLATION + p.SIDE_CLEARANCE, bottom, bar_top=True)
 
         # Place each bulk switch across MN2's band split, so that its drain and its gate
-        # land on the bands of their own nets.
+        # land on the bands of their own nets. The drain end reaches a fixed distance past
+        # the split, which leaves its Metal2 pad the 0.144 um2 of M2.d at any finger width.
         middle = p.um(mn2.middle)
         mb1_left = p.um(mn2.activ.right) + DEVICE_GAP
-        mb1_bottom = middle + BAND_SPLIT + SWITCH_OVERHANG - finger_width(self.devices["MB1"])
-        mb1 = self.place("MB1", mb1_left, mb1_bottom, bar_top=True)
+        mb1 = self.place("MB1", mb1_left, middle - BAND_SPLIT - SWITCH_REACH, bar_top=True)
         mb2_left = mb1_left + activ_width(self.devices["MB1"]) + DEVICE_GAP
-        mb2 = self.place("MB2", mb2_left, middle - BAND_SPLIT - SWITCH_OVERHANG, bar_top=False)
+        mb2_bottom = middle + BAND_SPLIT + SWITCH_REACH - finger_width(self.devices["MB2"])
+        mb2 = self.place("MB2", mb2_left, mb2_bottom, bar_top=False)
+        self.check_switches(mn2, mb1, mb2)
         self.rings["MN2"] = p.isolated_well(self.cell, mn2.clearance + mb1.clearance + mb2.clearance)
 
         # pull-up PMOS pair
@@ -149,6 +170,22 @@ class Stack:
         activ = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*layers.ACTIV)))
         oxide = nm(p.THICK_OXIDE)
         p.draw(self.cell, layers.THICKGATEOX, activ.bbox().enlarged(oxide, oxide))
+
+    def check_switches(self, mn2, mb1, mb2):
+        """Refuse bulk switches whose gate strips leave their bands or crowd MN2's gate strip."""
+        for name, switch in (("MB1", mb1), ("MB2", mb2)):
+            width = finger_width(self.devices[name])
+            if switch.bar_top:
+                clear = switch.activ.top + nm(GATE_NEAR) - mn2.middle
+            else:
+                clear = mn2.middle - switch.activ.bottom + nm(GATE_NEAR)
+            if clear < nm(BAND_SPLIT):
+                raise ValueError(f"{name}: w = {width:g} um per finger is too narrow to put its gate "
+                                 "strip on its band")
+        if mb1.activ.top + nm(GATE_FAR + METAL2_SPACE) > mn2.activ.top + nm(GATE_NEAR):
+            width = finger_width(self.devices["MB1"])
+            raise ValueError(f"MB1: w = {width:g} um per finger is too wide, its gate strip comes "
+                             f"within {METAL2_SPACE:g} um of MN2's")
 
     def gate_strip(self, name, left, right):
         """Metal2 over a device's gate bar, stretched to reach left and right."""
@@ -198,7 +235,7 @@ class Stack:
             upper = db.Box(activ.left, device.middle + nm(STRAP_SPLIT), activ.right, activ.top - nm(STRAP_END))
             lower = db.Box(activ.left, activ.bottom + nm(STRAP_END), activ.right, device.middle - nm(STRAP_SPLIT))
             on_top, below = device.sources, device.drains
-            if self.devices[name]["pins"]["d"] == net:
+            if pins(name)["d"] == net:
                 on_top, below = below, on_top
             p.strap(self.cell, on_top, upper)
             p.strap(self.cell, below, lower)
@@ -307,7 +344,7 @@ class Stack:
         for name in ("MP1", "MN1", "KX", "KY"):
             strip = self.gates[name]
             left = strip.left if name in ("MP1", "MN1") else strip.right - nm(PIN)
-            net = self.devices[name]["pins"]["g"]
+            net = pins(name)["g"]
             p.pin(self.cell, "Metal2", db.Box(left, strip.bottom, left + nm(PIN), strip.top), net)
         middle = centre(self.trunk.bottom, self.trunk.top)
         p.pin(self.cell, "Metal4", db.Box(self.trunk.left, middle - half, self.trunk.right, middle + half), "vddm")
@@ -323,7 +360,7 @@ class Stack:
 
 
 def draw(devices):
-    """The powering8m_stack cell, drawn from the [device.*] tables of a stack table."""
+    """The powering8m_stack cell, drawn from the sizes of its devices."""
     stack = Stack(devices)
     stack.draw_devices()
     stack.route()
@@ -333,9 +370,19 @@ def draw(devices):
 
 def write(design, root):
     root = pathlib.Path(root)
-    devices = load_devices(root / "designs" / design / "stack.toml")
+    source = root / "designs" / design / "sizing.json"
+    sizing = load_sizing(source)
+    if sizing.design != design:
+        raise SizingError(f"{source}: design = {sizing.design!r}, not {design!r}")
+    devices = stack_devices(sizing)
+
+    # draw in memory before the folder is made
+    try:
+        layout = draw(devices)
+    except ValueError as error:
+        raise SizingError(f"{source}: cells.{CELL} can't be drawn at these sizes ({error})") from None
     folder = root / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{design}_stack.gds"
-    draw(devices).write(str(path))
+    layout.write(str(path))
     return path

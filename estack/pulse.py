@@ -1,0 +1,205 @@
+"""Pulse bench of a power core and its class-D reference."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from estack.schematics import flatten
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+RAILS = {"vddh_u", "vddm_u", "vddl_u", "vddh_r", "vddm_r", "vss"}
+PERIODS = 3
+CP = 2.5e-12
+
+
+@dataclass(frozen=True)
+class Event:
+    """One edge of a phase source: its reference edge, offset in ns and new level."""
+    edge: str
+    offset: float
+    high: bool
+
+
+@dataclass(frozen=True)
+class Phase:
+    name: str
+    low: str
+    high: str
+    starts_high: bool
+    events: tuple
+
+
+def phases(timing):
+    """Phase sources of the bench, one period, offsets at tt in ns.
+
+    Offsets count from the rising edge of the period (rise), from the start of
+    share-down at half a period less one dead time (fall), or back from the
+    next rising edge (next).
+    """
+    share_up = timing["share_up"]
+    share_down = timing["share_down"]
+    dead = timing["dead"]
+    edge = timing["edge"]
+    sink = timing["sink_pulse"]
+
+    # hand-overs of the stack
+    mp1_on = share_up + dead
+    mn1_on = share_down + edge + dead
+    ky_off = mp1_on + 0.15
+    kx_off = mn1_on + 0.15
+    reference = timing["reference_keeper_after"]
+
+    def pulse(name, low, high, rise, fall, starts_high=False):
+        events = [Event(rise[0], rise[1], True), Event(fall[0], fall[1], False)]
+        return Phase(name, low, high, starts_high, tuple(events))
+
+    def low_pulse(name, low, high, fall, rise):
+        events = [Event(fall[0], fall[1], False), Event(rise[0], rise[1], True)]
+        return Phase(name, low, high, False, tuple(events))
+
+    table = [
+        # stack switches and keepers
+        pulse("p_in", "vm", "vh", ("rise", mp1_on), ("fall", 0.0)),
+        Phase("n_in", "0", "vm", True, (Event("fall", mn1_on, False), Event("next", -0.5, True))),
+        pulse("kx_in", "0", "vm", ("rise", mp1_on + timing["kx_after_mp1"]), ("fall", kx_off)),
+        pulse("ky_in", "vm", "vh", ("rise", ky_off), ("fall", mn1_on + timing["ky_after_mn1"])),
+
+        # share switches NB and PA, falling edges through the sinks
+        pulse("nb_in", "vl", "vm", ("fall", 2 * dead), ("fall", share_down + edge)),
+        pulse("nbs_in", "0", "vm", ("fall", 2 * dead), ("fall", 2 * dead + edge + sink)),
+        pulse("pa_in", "vl", "vm", ("rise", 0.0), ("rise", share_up)),
+        pulse("pas_in", "0", "vm", ("rise", 0.0), ("rise", edge + sink)),
+
+        # three-level driver of NA, KM on its upper control
+        pulse("na_sh_in", "vm", "vh", ("fall", 0.0), ("fall", share_down)),
+        Phase("na_spc_in", "vl", "vm", False, (
+            Event("rise", share_up + 0.3, True), Event("fall", -dead, False),
+            Event("fall", share_down + edge, True), Event("fall", share_down + 2 * edge + 0.1, False))),
+        pulse("na_sl_in", "0", "vm", ("rise", share_up + 0.3), ("fall", mn1_on + 0.3)),
+
+        # three-level driver of PB, KN on its lower control
+        pulse("pb_sh_in", "vm", "vh", ("rise", share_up + 0.9), ("fall", share_down + edge)),
+        Phase("pb_spc_in", "vl", "vm", False, (
+            Event("rise", share_up, True), Event("rise", share_up + edge + 0.2, False),
+            Event("fall", mn1_on + 0.1, True), Event("next", -0.6, False))),
+        Phase("pb_sl_in", "0", "vm", False, (Event("rise", share_up, True), Event("next", -0.6, False))),
+
+        # reference keepers on taps of their own
+        pulse("kxr_in", "0", "vm", ("rise", mp1_on + reference), ("fall", kx_off)),
+        pulse("kyr_in", "vm", "vh", ("rise", ky_off), ("fall", mn1_on + reference)),
+    ]
+    return table
+
+
+def _edge_time(event, period, half):
+    base = {"rise": 0.0, "fall": half, "next": period}[event.edge]
+    return base, event.offset
+
+
+def pwl(phase, timing, periods=PERIODS):
+    """PWL points of one phase source over the run, with offsets scaled by dl."""
+    period = timing["period"]
+    half = period / 2 - timing["dead"]
+    edge = timing["edge"]
+    low, high = phase.low, phase.high
+    start = high if phase.starts_high else low
+    first, offset = _edge_time(phase.events[0], period, half)
+    points = [] if first + offset == 0 else [("0", start)]
+    for index in range(periods):
+        for event in phase.events:
+            base, offset = _edge_time(event, period, half)
+            before, after = (low, high) if event.high else (high, low)
+            sign = "-" if offset < 0 else "+"
+            time = f"{index * period + base:g}n{sign}dl*{abs(offset):g}n"
+            points.append((time, before))
+            points.append((f"{time}+{edge:g}n", after))
+    return points
+
+
+def _check_order(phase, timing):
+    """Refuse a phase source whose edges overlap or leave the period."""
+    period = timing["period"]
+    half = period / 2 - timing["dead"]
+    times = []
+    for event in phase.events:
+        base, offset = _edge_time(event, period, half)
+        times.append(base + offset)
+    ordered = sorted(times)
+    if ordered != times or any(b - a <= timing["edge"] for a, b in zip(ordered, ordered[1:])):
+        raise ValueError(f"phase {phase.name}: edges at {times} ns overlap or are out of order")
+    if ordered[0] < 0 or ordered[-1] + timing["edge"] > period:
+        raise ValueError(f"phase {phase.name}: edges at {times} ns leave the period")
+
+
+def _environment(*folders):
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader([BENCHES, *folders]),
+        variable_start_string="[[", variable_end_string="]]",
+        block_start_string="[%", block_end_string="%]",
+        comment_start_string="[#", comment_end_string="#]",
+        keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
+        undefined=jinja2.StrictUndefined)
+
+
+def _storage(found, design):
+    total = 0.0
+    for device in found[f"{design}_storage"].devices:
+        width, length = device.sizes["w"], device.sizes["l"]
+        total += 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+    return total
+
+
+def _wells(devices):
+    """Devices grouped by a body net that is not a rail."""
+    wells = {}
+    for device in devices:
+        if device.model == "cap_cmim":
+            continue
+        body = device.nets["b"]
+        if body in RAILS:
+            continue
+        wells.setdefault(body, []).append(device)
+    return wells
+
+
+def _figure_name(net):
+    return "well_" + net.replace(".", "_") + "_v"
+
+
+def stand_in(path, **values):
+    """Text of a small deck that imports the bench's measurement macros."""
+    path = Path(path)
+    values.setdefault("figure", _figure_name)
+    return _environment(path.parent).get_template(path.name).render(**values)
+
+
+def bench(sizing, found, command, source):
+    """The text of benches/pulse.sp."""
+    design = sizing.design
+    timing = sizing.timing
+    table = phases(timing)
+    for phase in table:
+        _check_order(phase, timing)
+
+    core_ports = {port: port for port in found[design].ports}
+    core_ports.update(out="out_u", vddh="vddh_u", vddm="vddm_u", vddl="vddl_u")
+    reference_ports = {port: port for port in found[f"{design}_classd"].ports}
+    reference_ports.update(out="out_r", vddh="vddh_r", vddm="vddm_r", kx_in="kxr_in", ky_in="kyr_in")
+    unit = flatten(design, found, "xunit", core_ports)
+    reference = flatten(f"{design}_classd", found, "xref", reference_ports)
+
+    period = timing["period"] * 1e-9
+    text = _environment().get_template("pulse.sp.j2").render(
+        command=command, source=source, design=design,
+        unit_cell=design, classd=f"{design}_classd", core="xunit.xcore",
+        core_pins=[core_ports[port] for port in found[design].ports],
+        classd_pins=[reference_ports[port] for port in found[f"{design}_classd"].ports],
+        phases=[(phase, pwl(phase, timing)) for phase in table],
+        timing=timing, period=period, periods=PERIODS, cp=CP,
+        c1=_storage(found, design), initial_s=sizing.initial["s"],
+        unit=[device for device in unit if device.model != "cap_cmim"],
+        reference=[device for device in reference if device.model != "cap_cmim"],
+        unit_wells=_wells(unit), reference_wells=_wells(reference),
+        figure=_figure_name)
+    return text

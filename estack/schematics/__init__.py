@@ -1,0 +1,392 @@
+"""Power core blocks and their xschem views."""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from estack.sizing import SizingError
+
+HERE = Path(__file__).parent
+CAP_PINS = ("c0", "c1")
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    sizes: dict
+    pins: dict
+
+
+@dataclass
+class Instance:
+    name: str
+    cell: str
+    pins: dict
+
+
+@dataclass
+class Block:
+    name: str
+    title: str
+    ports: list
+    inputs: frozenset
+    devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+
+    @property
+    def others(self):
+        return [port for port in self.ports if port not in self.inputs]
+
+    @property
+    def input_list(self):
+        return [port for port in self.ports if port in self.inputs]
+
+
+def _mos(d, g, s, b):
+    return {"d": d, "g": g, "s": s, "b": b}
+
+
+# the output stack, for the unit and for the reference
+STACK = {
+    "MP1": _mos("y", "mp1_gate", "vddh", "vddh"),
+    "MP2": _mos("out", "vddm", "y", "vddh"),
+    "MN2": _mos("out", "vddm", "x", "bw"),
+    "MN1": _mos("x", "mn1_gate", "vss", "vss"),
+    "MB1": _mos("x", "out", "bw", "bw"),
+    "MB2": _mos("out", "x", "bw", "bw"),
+    "KX": _mos("x", "kx_gate", "vddm", "vddm"),
+    "KY": _mos("y", "ky_gate", "vddm", "vddm"),
+}
+STACK_PORTS = (["mp1_gate", "mn1_gate", "kx_gate", "ky_gate"],
+               ["out", "vddh", "vddm", "vss", "x", "y", "mp1_gate", "mn1_gate", "kx_gate", "ky_gate"])
+
+# stack switch and keeper gates, each inverter on its own rail pair
+STACK_DRIVE = {
+    "PP": _mos("mp1_gate", "p_in", "vddh", "vddh"),
+    "PN": _mos("mp1_gate", "p_in", "vddm", "vddm"),
+    "NP": _mos("mn1_gate", "n_in", "vddm", "vddm"),
+    "NN": _mos("mn1_gate", "n_in", "vss", "vss"),
+    "XP": _mos("kx_gate", "kx_in", "vddm", "vddm"),
+    "XN": _mos("kx_gate", "kx_in", "vss", "vss"),
+    "YP": _mos("ky_gate", "ky_in", "vddh", "vddh"),
+    "YN": _mos("ky_gate", "ky_in", "vddm", "vddm"),
+}
+STACK_DRIVE_PORTS = (["p_in", "n_in", "kx_in", "ky_in"],
+                     ["mp1_gate", "mn1_gate", "kx_gate", "ky_gate", "vddh", "vddm", "vss"])
+
+# out to s through NA and NB, m kept at VDDM by KM
+SHARE_DOWN = {
+    "NA": _mos("out", "gna", "m", "wna"),
+    "NAW1": _mos("wna", "m", "out", "wna"),
+    "NAW2": _mos("wna", "out", "m", "wna"),
+    "NB": _mos("s", "gnb", "m", "wnb"),
+    "NBW1": _mos("wnb", "s", "m", "wnb"),
+    "NBW2": _mos("wnb", "m", "s", "wnb"),
+    "KM": _mos("vddm", "km_gate", "m", "vddm"),
+    "CM": {"c0": "m", "c1": "vddm"},
+}
+SHARE_DOWN_PORTS = (["gna", "gnb", "km_gate"], ["out", "s", "vddm"])
+
+# s to out through PA and PB, n kept at VDDM by KN
+SHARE_UP = {
+    "PB": _mos("out", "gpb", "n", "wpb"),
+    "PBW1": _mos("wpb", "out", "n", "wpb"),
+    "PBW2": _mos("wpb", "n", "out", "wpb"),
+    "PA": _mos("n", "gpa", "s", "wpa"),
+    "PAW1": _mos("wpa", "n", "s", "wpa"),
+    "PAW2": _mos("wpa", "s", "n", "wpa"),
+    "KN": _mos("n", "kn_gate", "vddm", "wkn"),
+    "KNW1": _mos("wkn", "n", "vddm", "wkn"),
+    "KNW2": _mos("wkn", "vddm", "n", "wkn"),
+    "CN": {"c0": "n", "c1": "vddm"},
+}
+SHARE_UP_PORTS = (["gpb", "gpa", "kn_gate"], ["out", "s", "vddm"])
+
+# gate to 0, VDDM or VDDH through a stack with kept midpoints h and l
+LEVEL3 = {
+    "PH": _mos("h", "sh", "vddh", "vddh"),
+    "KH": _mos("vddm", "sh", "h", "vddm"),
+    "QH": _mos("h", "gate", "vddm", "h"),
+    "PC": _mos("gate", "spc", "h", "h"),
+    "NC": _mos("gate", "vddm", "l", "l"),
+    "NL": _mos("l", "sl", "vss", "vss"),
+    "KL": _mos("l", "sl", "vddm", "vddm"),
+    "HP": _mos("sh", "sh_in", "vddh", "vddh"),
+    "HN": _mos("sh", "sh_in", "vddm", "vddm"),
+    "CP": _mos("spc", "spc_in", "vddm", "vddm"),
+    "CN": _mos("spc", "spc_in", "vddl", "vddl"),
+    "LP": _mos("sl", "sl_in", "vddm", "vddm"),
+    "LN": _mos("sl", "sl_in", "vss", "vss"),
+}
+LEVEL3_PORTS = (["sh_in", "spc_in", "sl_in"], ["gate", "sh", "sl", "vddh", "vddm", "vddl", "vss"])
+
+# NB and PA gates: VDDM-VDDL inverters, falling edge taken by a cascoded sink into vss
+SHARE_DRIVE = {
+    "BP": _mos("gnb", "nb_in", "vddm", "vddm"),
+    "BN": _mos("gnb", "nb_in", "vddl", "vddl"),
+    "BC": _mos("gnb", "vddm", "bk", "vss"),
+    "BS": _mos("bk", "nbs_in", "vss", "vss"),
+    "AP": _mos("gpa", "pa_in", "vddm", "vddm"),
+    "AN": _mos("gpa", "pa_in", "vddl", "vddl"),
+    "AC": _mos("gpa", "vddm", "ak", "vss"),
+    "AS": _mos("ak", "pas_in", "vss", "vss"),
+}
+SHARE_DRIVE_PORTS = (["nb_in", "nbs_in", "pa_in", "pas_in"], ["gnb", "gpa", "vddm", "vddl", "vss"])
+
+STORAGE_PORTS = ([], ["s", "vss"])
+
+CORE_INPUTS = ["p_in", "n_in", "kx_in", "ky_in", "nb_in", "nbs_in", "pa_in", "pas_in",
+               "na_sh_in", "na_spc_in", "na_sl_in", "pb_sh_in", "pb_spc_in", "pb_sl_in"]
+RAILS = ["vddh", "vddm", "vddl", "vss"]
+CLASSD_INPUTS = ["p_in", "n_in", "kx_in", "ky_in"]
+
+TITLES = {
+    "stack": "output stack, MN2's isolated p-well tied to the lower of x and out by MB1 and MB2",
+    "stack_drive": "inverters of the stack switch and keeper gates",
+    "share_down": "share-down path, out to s through NA and NB, m kept by KM",
+    "share_up": "share-up path, s to out through PA and PB, n kept by KN",
+    "level3_na": "three-level driver of NA's gate",
+    "level3_pb": "three-level driver of PB's gate",
+    "share_drive": "NB and PA gate drivers, falling edges into vss",
+    "storage": "storage capacitor C1",
+    "core": "power core of the unit",
+    "unit": "pulser unit, the power core until the phase generator and the shifters are drawn",
+    "classd": "stacked class-D reference",
+}
+
+
+def _devices(sizing, cell, topology):
+    sized = sizing.devices(cell)
+    if set(sized) != set(topology):
+        missing = sorted(set(topology) - set(sized))
+        extra = sorted(set(sized) - set(topology))
+        what = f"{', '.join(missing)} missing" if missing else f"{', '.join(extra)} not in the block"
+        raise SizingError(f"{sizing.path}: cells.{cell} does not match the block ({what})")
+    devices = []
+    for name, pins in topology.items():
+        entry = sized[name]
+        is_cap = set(pins) == set(CAP_PINS)
+        if is_cap != (entry["model"] == "cap_cmim"):
+            raise SizingError(f"{sizing.path}: cells.{cell}.{name}.model = {entry['model']!r} "
+                              f"does not fit the block, which has a {'cap_cmim' if is_cap else 'MOS'} there")
+        devices.append(Device(name, entry["model"], entry, dict(pins)))
+    return devices
+
+
+def _order(ports):
+    # inputs first, unless the list already gives the whole order
+    inputs, listed = ports
+    return listed if set(inputs) <= set(listed) else inputs + listed
+
+
+def _same(ports, **renamed):
+    return {port: renamed.get(port, port) for port in _order(ports)}
+
+
+def blocks(sizing):
+    """Every block of a design's core and reference, keyed by cell name."""
+    design = sizing.design
+
+    def cell(suffix):
+        return f"{design}_{suffix}"
+
+    def block(suffix, ports, topology):
+        name = cell(suffix)
+        return Block(name, TITLES[suffix], _order(ports), frozenset(ports[0]),
+                     _devices(sizing, name, topology))
+
+    found = {}
+    for suffix, ports, topology in [
+        ("stack", STACK_PORTS, STACK),
+        ("stack_drive", STACK_DRIVE_PORTS, STACK_DRIVE),
+        ("share_down", SHARE_DOWN_PORTS, SHARE_DOWN),
+        ("share_up", SHARE_UP_PORTS, SHARE_UP),
+        ("level3_na", LEVEL3_PORTS, LEVEL3),
+        ("level3_pb", LEVEL3_PORTS, LEVEL3),
+        ("share_drive", SHARE_DRIVE_PORTS, SHARE_DRIVE),
+    ]:
+        found[cell(suffix)] = block(suffix, ports, topology)
+
+    storage = sizing.devices(cell("storage"))
+    if not storage or any(entry["model"] != "cap_cmim" for entry in storage.values()):
+        raise SizingError(f"{sizing.path}: cells.{cell('storage')} must hold cap_cmim devices only")
+    if len(storage) < 2:
+        raise SizingError(f"{sizing.path}: cells.{cell('storage')} must split C1 into at least two devices")
+    found[cell("storage")] = Block(cell("storage"), TITLES["storage"], _order(STORAGE_PORTS), frozenset(),
+                                   [Device(name, entry["model"], entry, {"c0": "s", "c1": "vss"})
+                                    for name, entry in storage.items()])
+
+    reference_stack = cell("classd_stack")
+    found[reference_stack] = Block(reference_stack, TITLES["stack"], _order(STACK_PORTS),
+                                   frozenset(STACK_PORTS[0]),
+                                   _devices(sizing, reference_stack, STACK))
+
+    core = Block(cell("core"), TITLES["core"], ["out", *RAILS, *CORE_INPUTS], frozenset(CORE_INPUTS))
+    core.instances = [
+        Instance("xstack", cell("stack"), _same(STACK_PORTS)),
+        Instance("xdrive", cell("stack_drive"), _same(STACK_DRIVE_PORTS)),
+        Instance("xdown", cell("share_down"), _same(SHARE_DOWN_PORTS)),
+        Instance("xup", cell("share_up"), _same(SHARE_UP_PORTS)),
+        Instance("xna", cell("level3_na"), _same(LEVEL3_PORTS, sh_in="na_sh_in", spc_in="na_spc_in",
+                                                 sl_in="na_sl_in", gate="gna", sh="km_gate", sl="na_sl")),
+        Instance("xpb", cell("level3_pb"), _same(LEVEL3_PORTS, sh_in="pb_sh_in", spc_in="pb_spc_in",
+                                                 sl_in="pb_sl_in", gate="gpb", sh="pb_sh", sl="kn_gate")),
+        Instance("xshare", cell("share_drive"), _same(SHARE_DRIVE_PORTS)),
+        Instance("xc1", cell("storage"), _same(STORAGE_PORTS)),
+    ]
+    found[core.name] = core
+
+    unit = Block(design, TITLES["unit"], list(core.ports), frozenset(CORE_INPUTS))
+    unit.instances = [Instance("xcore", core.name, {port: port for port in core.ports})]
+    found[unit.name] = unit
+
+    classd = Block(cell("classd"), TITLES["classd"], ["out", "vddh", "vddm", "vss", *CLASSD_INPUTS],
+                   frozenset(CLASSD_INPUTS))
+    classd.instances = [
+        Instance("xstack", reference_stack, _same(STACK_PORTS)),
+        Instance("xdrive", cell("stack_drive"), _same(STACK_DRIVE_PORTS)),
+    ]
+    found[classd.name] = classd
+
+    unused = sorted(set(sizing.cells) - set(found))
+    if unused:
+        raise SizingError(f"{sizing.path}: cells.{unused[0]} is not a block of the core or the reference")
+    return found
+
+
+@dataclass(frozen=True)
+class FlatDevice:
+    path: str
+    model: str
+    sizes: dict
+    nets: dict
+
+
+def flatten(top, found, prefix="", ports=None):
+    """Devices under a block with ngspice's names for them and their nets.
+
+    ports maps the top block's ports to the nets of the deck that holds it.
+    """
+
+    def net(name, mapping, path):
+        return mapping.get(name, f"{path}.{name}" if path else name)
+
+    def walk(block, path, mapping):
+        for device in block.devices:
+            device_path = f"{path}.x{device.name}".lower() if path else f"x{device.name}".lower()
+            yield FlatDevice(device_path, device.model, device.sizes,
+                             {pin: net(node, mapping, path).lower() for pin, node in device.pins.items()})
+        for instance in block.instances:
+            child = found[instance.cell]
+            child_path = f"{path}.{instance.name}" if path else instance.name
+            child_mapping = {port: net(outer, mapping, path) for port, outer in instance.pins.items()}
+            yield from walk(child, child_path, child_mapping)
+
+    ports = ports or {}
+    mapping = {port: ports.get(port, port) for port in found[top].ports}
+    return list(walk(found[top], prefix, mapping))
+
+
+# xschem views
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(HERE),
+        variable_start_string="[[", variable_end_string="]]",
+        block_start_string="[%", block_end_string="%]",
+        comment_start_string="[#", comment_end_string="#]",
+        keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
+        undefined=jinja2.StrictUndefined)
+
+
+SYMBOLS = {"sg13_hv_nmos": "sg13g2_pr/sg13_hv_nmos.sym", "sg13_hv_pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+           "cap_cmim": "sg13g2_pr/cap_cmim.sym"}
+PIN_PLACES = {
+    "sg13_hv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "sg13_hv_pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
+    "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
+}
+COLUMN = 200
+ROW = 140
+PER_ROW = 6
+SYMBOL_HALF_WIDTH = 120
+PIN_PITCH = 20
+
+
+def _number(value):
+    return f"{value:g}"
+
+
+def _symbol_pins(block):
+    """Pin places of a block's symbol: inputs on the left, the rest on the right."""
+    places = {}
+    for side, ports in ((-1, block.input_list), (1, block.others)):
+        top = -(len(ports) - 1) * PIN_PITCH // 2
+        for index, port in enumerate(ports):
+            places[port] = (side * (SYMBOL_HALF_WIDTH + 20), top + index * PIN_PITCH)
+    return places
+
+
+def schematic(block, found, command, source):
+    """The xschem schematic of one block."""
+    parts = []
+    labels = []
+    items = [(device.name, device) for device in block.devices]
+    items += [(instance.name, instance) for instance in block.instances]
+    for index, (name, item) in enumerate(items):
+        column, row = index % PER_ROW, index // PER_ROW
+        if isinstance(item, Device):
+            x, y = column * COLUMN, row * ROW
+            places = PIN_PLACES[item.model]
+            if item.model == "cap_cmim":
+                attributes = (f"name={item.name} model=cap_cmim w={_number(item.sizes['w'])}e-6 "
+                              f"l={_number(item.sizes['l'])}e-6 m=1 spiceprefix=X")
+            else:
+                attributes = (f"name={item.name} l={_number(item.sizes['l'])}u w={_number(item.sizes['w'])}u "
+                              f"ng={item.sizes['ng']} m=1 model={item.model} spiceprefix=X")
+            parts.append({"symbol": SYMBOLS[item.model], "x": x, "y": y, "attributes": attributes})
+            pins = item.pins
+        else:
+            x, y = column * 2 * COLUMN, (row + 2) * 3 * ROW
+            places = _symbol_pins(found[item.cell])
+            parts.append({"symbol": f"{item.cell}.sym", "x": x, "y": y, "attributes": f"name={item.name}"})
+            pins = item.pins
+        for pin, net in pins.items():
+            px, py = places[pin]
+            labels.append({"x": x + px, "y": y + py, "flip": 1 if px > 0 else 0, "net": net})
+
+    ports = []
+    for index, port in enumerate(block.ports):
+        kind = "ipin.sym" if port in block.inputs else "iopin.sym"
+        ports.append({"symbol": kind, "x": -400, "y": -400 + index * PIN_PITCH, "net": port})
+
+    text = _environment().get_template("schematic.sch.j2").render(
+        command=command, source=source, title=f"{block.name}: {block.title}",
+        parts=parts, labels=labels, ports=ports)
+    return text
+
+
+def symbol(block, command, source):
+    """The xschem symbol of one block."""
+    places = _symbol_pins(block)
+    pins = [{"name": port, "x": places[port][0], "y": places[port][1],
+             "direction": "in" if port in block.inputs else "inout"} for port in block.ports]
+    rows = max(len(block.input_list), len(block.others), 1)
+    half_height = (rows + 1) * PIN_PITCH // 2
+    return _environment().get_template("symbol.sym.j2").render(
+        command=command, source=source, name=block.name, pins=pins,
+        half_width=SYMBOL_HALF_WIDTH, half_height=half_height)
+
+
+def write_views(found, folder, command, source):
+    """Write every block's schematic and symbol; return the paths written."""
+    folder = Path(folder)
+    texts = {}
+    for name, block in found.items():
+        texts[folder / f"{name}.sch"] = schematic(block, found, command, source)
+        texts[folder / f"{name}.sym"] = symbol(block, command, source)
+    folder.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        path.write_text(text)
+    return sorted(texts)

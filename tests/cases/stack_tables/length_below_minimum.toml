@@ -1,6 +1,0 @@
-[device.MN1]
-model = "sg13_hv_nmos"
-w = 24.0
-l = 0.59
-ng = 4
-pins = { d = "x", g = "mn1_gate", s = "vss", b = "vss" }

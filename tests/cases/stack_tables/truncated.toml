@@ -1,4 +1,0 @@
-[device.MN1]
-model = "sg13_hv_nmos"
-w = 24.0
-l = 0.6

@@ -27,11 +27,15 @@ estack needs these on PATH: `signoff` (the sign-off command), ngspice, xschem, K
 | ngspice runner (`estack/spice.py`) | a fresh run folder per run with the kit's `.spiceinit`, corner and mismatch sections, one thread per run, runs side by side, a step limit per run |
 | `estack derive` (`estack/derive.py`) | the one-capacitor cycle from charge conservation in sympy, checked in ngspice with ideal switches |
 | Layout primitives (`estack/layout/primitives.py`) | multi-finger sg13_hv NMOS and PMOS, isolated NMOS, ptap and ntap rings, contacts and vias, pins |
-| Output stack `powering8m_stack` | xschem schematic, layout, stack and share-up benches |
+| Sizing source (`designs/powering8m/sizing.json`, `estack/sizing.py`) | every device of the power core and the reference, C1 as four cap_cmim devices, the phase timing and the start level of s, written by hand from the requoted direct-share study |
+| Power core schematics (`estack schematics`, `estack/schematics/`) | the unit `powering8m`, its core and blocks, and the class-D reference `powering8m_classd`, as generated xschem schematics and symbols |
+| Pulse bench (`benches/pulse.sp`, `estack/pulse.py`, `benches/*.j2`) | unit and reference on equal 2.5 pF loads from the same phase sources, every figure of the locked pulse rows and the project's own rows, measured on the schematic |
+| `estack bench` | the pulse bench through `signoff sim ... --schematic`, corner by corner |
+| Output stack `powering8m_stack` | generated schematic, layout, stack bench |
 | Guard-ring check (`make check-rings`) | fails any MOS device that no guard ring of the right type encloses |
 | Everything else of the plan | open, one row each in `signoff/pending` |
 
-`estack draw powering8m` writes `build/gds/powering8m_stack.gds`. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). The other subcommands (`size`, `bench`, `signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet.
+`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/pulse.sp` from the sizing. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, and `--mc N` adds `--samples N`. It judges nothing, and its exit status is the worst of the runs. The other subcommands (`size`, `signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`.
 
 ## Design configurations
 
@@ -55,9 +59,9 @@ A missing key, an unknown key, a wrong type, a value out of range, an unknown un
 
 | Folder | Holds |
 |---|---|
-| `estack/` | the package: command line, design configurations, ngspice runner, cycle derivation and its deck template (`estack/decks/`), device tables, layout primitives and cells, ring check |
-| `designs/` | the design configurations, and per design its device tables and xschem schematics |
-| `benches/` | ngspice decks that the sign-off runs |
+| `estack/` | the package: command line, design configurations, ngspice runner, cycle derivation and its deck template (`estack/decks/`), the sizing reader, layout primitives and cells, ring check |
+| `designs/` | the design configurations, and per design its sizing (`sizing.json`) and xschem schematics |
+| `benches/` | ngspice decks that the sign-off runs, the pulse bench's templates, and the side runs in `benches/side/` |
 | `signoff/` | the sign-off configuration, the locked limits, the open list |
 | `tests/` | pytest suites, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` (planted patches) |
-| `doc/` | the review table and the user guide to the cycle derivation |
+| `doc/` | the review table, the user guides to the cycle derivation and the power core, and the side runs |

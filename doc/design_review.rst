@@ -187,7 +187,7 @@ Findings 17 to 27 came from simulating the first revision of the share paths and
      - The schematic unit ran 3.8 s a period, and an extracted three-period run with the reference was expected near 100 s.
      - Blocks CI.
      - Start from settled voltages, keep the first of three periods out of the measurement, and time one run.
-     - One schematic pulse run takes 16 to 19 s on one thread at ss, and the whole sign-off with 51 pulse runs and 7 faults took about 9 minutes on 8 cores (power-core run). The extracted run waits for ``estack:draw``.
+     - One schematic pulse run takes 16 to 19 s on one thread at ss, the whole sign-off with 51 pulse runs and 7 faults took about 9 minutes on 8 cores (power-core run), and the whole ``.ci/run`` took 1077 s on two cores (clean clone of commit af46d08). The extracted run waits for ``estack:draw``.
      - Open until drawn.
    * - 26
      - The study's reference turned KY fully on with out still at 6.07 V, so it took 0.85 pC back into VDDM, and KX charged out from VDDM, so VDDH gave less than Cp VDDH.

@@ -378,4 +378,4 @@ What these figures mean for the rows:
 
 The C1 fault (``c1_tenth``) gives a power ratio of at most 0.841, so it escapes the 0.85 row on the schematic, and the MN2 fault (``cascode_tenth``) gives a fall of 15.0 to 22.1 ns and is caught. With MN2's bulk on x (``well_on_x``) the forward bias stays below 0.001 V, because x never rises above out in this cycle.
 
-One schematic pulse run takes 16 to 19 s on one thread at ss. The whole sign-off, with 51 pulse runs and seven faults, took 8 min 38 s on eight shared cores (29 min of CPU time).
+One schematic pulse run takes 16 to 19 s on one thread at ss. The whole sign-off, with 51 pulse runs and seven faults, took 8 min 38 s on eight shared cores (29 min of CPU time). The whole ``.ci/run`` on a clean clone of commit af46d08, pinned to two cores with an empty HOME, took 1077 s, of which the spec check took 432 s and the faults 623 s.

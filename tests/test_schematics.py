@@ -119,6 +119,8 @@ def _edited(tmp_path, change):
     (lambda data: data["cells"]["powering8m_stack"].pop("KX"), "cells.powering8m_stack does not match the block (KX missing)"),
     (lambda data: data["cells"]["powering8m_share_up"].update(
         CN={"model": "sg13_hv_pmos", "w": 1.0, "l": 0.5, "ng": 1}), "cells.powering8m_share_up.CN.model = 'sg13_hv_pmos'"),
+    (lambda data: data["cells"]["powering8m_share_down"]["NA"].update(model="sg13_hv_pmos", l=0.5, isolated=False),
+     "cells.powering8m_share_down.NA.model = 'sg13_hv_pmos' does not fit the block, which has a sg13_hv_nmos there"),
     (lambda data: data["cells"]["powering8m_storage"].update(
         C1={"model": "sg13_hv_nmos", "w": 1.0, "l": 0.6, "ng": 1}), "must hold cap_cmim devices only"),
     (lambda data: [data["cells"]["powering8m_storage"].pop(name) for name in ("C2", "C3", "C4")],

@@ -8,7 +8,6 @@ import jinja2
 from estack.sizing import SizingError
 
 HERE = Path(__file__).parent
-CAP_PINS = ("c0", "c1")
 
 
 @dataclass
@@ -44,94 +43,102 @@ class Block:
         return [port for port in self.ports if port in self.inputs]
 
 
-def _mos(d, g, s, b):
-    return {"d": d, "g": g, "s": s, "b": b}
+def _nmos(d, g, s, b):
+    return "sg13_hv_nmos", {"d": d, "g": g, "s": s, "b": b}
+
+
+def _pmos(d, g, s, b):
+    return "sg13_hv_pmos", {"d": d, "g": g, "s": s, "b": b}
+
+
+def _cap(top, bottom):
+    return "cap_cmim", {"c0": top, "c1": bottom}
 
 
 # the output stack, for the unit and for the reference
 STACK = {
-    "MP1": _mos("y", "mp1_gate", "vddh", "vddh"),
-    "MP2": _mos("out", "vddm", "y", "vddh"),
-    "MN2": _mos("out", "vddm", "x", "bw"),
-    "MN1": _mos("x", "mn1_gate", "vss", "vss"),
-    "MB1": _mos("x", "out", "bw", "bw"),
-    "MB2": _mos("out", "x", "bw", "bw"),
-    "KX": _mos("x", "kx_gate", "vddm", "vddm"),
-    "KY": _mos("y", "ky_gate", "vddm", "vddm"),
+    "MP1": _pmos("y", "mp1_gate", "vddh", "vddh"),
+    "MP2": _pmos("out", "vddm", "y", "vddh"),
+    "MN2": _nmos("out", "vddm", "x", "bw"),
+    "MN1": _nmos("x", "mn1_gate", "vss", "vss"),
+    "MB1": _nmos("x", "out", "bw", "bw"),
+    "MB2": _nmos("out", "x", "bw", "bw"),
+    "KX": _pmos("x", "kx_gate", "vddm", "vddm"),
+    "KY": _nmos("y", "ky_gate", "vddm", "vddm"),
 }
 STACK_PORTS = (["mp1_gate", "mn1_gate", "kx_gate", "ky_gate"],
                ["out", "vddh", "vddm", "vss", "x", "y", "mp1_gate", "mn1_gate", "kx_gate", "ky_gate"])
 
 # stack switch and keeper gates, each inverter on its own rail pair
 STACK_DRIVE = {
-    "PP": _mos("mp1_gate", "p_in", "vddh", "vddh"),
-    "PN": _mos("mp1_gate", "p_in", "vddm", "vddm"),
-    "NP": _mos("mn1_gate", "n_in", "vddm", "vddm"),
-    "NN": _mos("mn1_gate", "n_in", "vss", "vss"),
-    "XP": _mos("kx_gate", "kx_in", "vddm", "vddm"),
-    "XN": _mos("kx_gate", "kx_in", "vss", "vss"),
-    "YP": _mos("ky_gate", "ky_in", "vddh", "vddh"),
-    "YN": _mos("ky_gate", "ky_in", "vddm", "vddm"),
+    "PP": _pmos("mp1_gate", "p_in", "vddh", "vddh"),
+    "PN": _nmos("mp1_gate", "p_in", "vddm", "vddm"),
+    "NP": _pmos("mn1_gate", "n_in", "vddm", "vddm"),
+    "NN": _nmos("mn1_gate", "n_in", "vss", "vss"),
+    "XP": _pmos("kx_gate", "kx_in", "vddm", "vddm"),
+    "XN": _nmos("kx_gate", "kx_in", "vss", "vss"),
+    "YP": _pmos("ky_gate", "ky_in", "vddh", "vddh"),
+    "YN": _nmos("ky_gate", "ky_in", "vddm", "vddm"),
 }
 STACK_DRIVE_PORTS = (["p_in", "n_in", "kx_in", "ky_in"],
                      ["mp1_gate", "mn1_gate", "kx_gate", "ky_gate", "vddh", "vddm", "vss"])
 
 # out to s through NA and NB, m kept at VDDM by KM
 SHARE_DOWN = {
-    "NA": _mos("out", "gna", "m", "wna"),
-    "NAW1": _mos("wna", "m", "out", "wna"),
-    "NAW2": _mos("wna", "out", "m", "wna"),
-    "NB": _mos("s", "gnb", "m", "wnb"),
-    "NBW1": _mos("wnb", "s", "m", "wnb"),
-    "NBW2": _mos("wnb", "m", "s", "wnb"),
-    "KM": _mos("vddm", "km_gate", "m", "vddm"),
-    "CM": {"c0": "m", "c1": "vddm"},
+    "NA": _nmos("out", "gna", "m", "wna"),
+    "NAW1": _nmos("wna", "m", "out", "wna"),
+    "NAW2": _nmos("wna", "out", "m", "wna"),
+    "NB": _pmos("s", "gnb", "m", "wnb"),
+    "NBW1": _pmos("wnb", "s", "m", "wnb"),
+    "NBW2": _pmos("wnb", "m", "s", "wnb"),
+    "KM": _nmos("vddm", "km_gate", "m", "vddm"),
+    "CM": _cap("m", "vddm"),
 }
 SHARE_DOWN_PORTS = (["gna", "gnb", "km_gate"], ["out", "s", "vddm"])
 
 # s to out through PA and PB, n kept at VDDM by KN
 SHARE_UP = {
-    "PB": _mos("out", "gpb", "n", "wpb"),
-    "PBW1": _mos("wpb", "out", "n", "wpb"),
-    "PBW2": _mos("wpb", "n", "out", "wpb"),
-    "PA": _mos("n", "gpa", "s", "wpa"),
-    "PAW1": _mos("wpa", "n", "s", "wpa"),
-    "PAW2": _mos("wpa", "s", "n", "wpa"),
-    "KN": _mos("n", "kn_gate", "vddm", "wkn"),
-    "KNW1": _mos("wkn", "n", "vddm", "wkn"),
-    "KNW2": _mos("wkn", "vddm", "n", "wkn"),
-    "CN": {"c0": "n", "c1": "vddm"},
+    "PB": _pmos("out", "gpb", "n", "wpb"),
+    "PBW1": _pmos("wpb", "out", "n", "wpb"),
+    "PBW2": _pmos("wpb", "n", "out", "wpb"),
+    "PA": _pmos("n", "gpa", "s", "wpa"),
+    "PAW1": _pmos("wpa", "n", "s", "wpa"),
+    "PAW2": _pmos("wpa", "s", "n", "wpa"),
+    "KN": _pmos("n", "kn_gate", "vddm", "wkn"),
+    "KNW1": _pmos("wkn", "n", "vddm", "wkn"),
+    "KNW2": _pmos("wkn", "vddm", "n", "wkn"),
+    "CN": _cap("n", "vddm"),
 }
 SHARE_UP_PORTS = (["gpb", "gpa", "kn_gate"], ["out", "s", "vddm"])
 
 # gate to 0, VDDM or VDDH through a stack with kept midpoints h and l
 LEVEL3 = {
-    "PH": _mos("h", "sh", "vddh", "vddh"),
-    "KH": _mos("vddm", "sh", "h", "vddm"),
-    "QH": _mos("h", "gate", "vddm", "h"),
-    "PC": _mos("gate", "spc", "h", "h"),
-    "NC": _mos("gate", "vddm", "l", "l"),
-    "NL": _mos("l", "sl", "vss", "vss"),
-    "KL": _mos("l", "sl", "vddm", "vddm"),
-    "HP": _mos("sh", "sh_in", "vddh", "vddh"),
-    "HN": _mos("sh", "sh_in", "vddm", "vddm"),
-    "CP": _mos("spc", "spc_in", "vddm", "vddm"),
-    "CN": _mos("spc", "spc_in", "vddl", "vddl"),
-    "LP": _mos("sl", "sl_in", "vddm", "vddm"),
-    "LN": _mos("sl", "sl_in", "vss", "vss"),
+    "PH": _pmos("h", "sh", "vddh", "vddh"),
+    "KH": _nmos("vddm", "sh", "h", "vddm"),
+    "QH": _pmos("h", "gate", "vddm", "h"),
+    "PC": _pmos("gate", "spc", "h", "h"),
+    "NC": _nmos("gate", "vddm", "l", "l"),
+    "NL": _nmos("l", "sl", "vss", "vss"),
+    "KL": _pmos("l", "sl", "vddm", "vddm"),
+    "HP": _pmos("sh", "sh_in", "vddh", "vddh"),
+    "HN": _nmos("sh", "sh_in", "vddm", "vddm"),
+    "CP": _pmos("spc", "spc_in", "vddm", "vddm"),
+    "CN": _nmos("spc", "spc_in", "vddl", "vddl"),
+    "LP": _pmos("sl", "sl_in", "vddm", "vddm"),
+    "LN": _nmos("sl", "sl_in", "vss", "vss"),
 }
 LEVEL3_PORTS = (["sh_in", "spc_in", "sl_in"], ["gate", "sh", "sl", "vddh", "vddm", "vddl", "vss"])
 
 # NB and PA gates: VDDM-VDDL inverters, falling edge taken by a cascoded sink into vss
 SHARE_DRIVE = {
-    "BP": _mos("gnb", "nb_in", "vddm", "vddm"),
-    "BN": _mos("gnb", "nb_in", "vddl", "vddl"),
-    "BC": _mos("gnb", "vddm", "bk", "vss"),
-    "BS": _mos("bk", "nbs_in", "vss", "vss"),
-    "AP": _mos("gpa", "pa_in", "vddm", "vddm"),
-    "AN": _mos("gpa", "pa_in", "vddl", "vddl"),
-    "AC": _mos("gpa", "vddm", "ak", "vss"),
-    "AS": _mos("ak", "pas_in", "vss", "vss"),
+    "BP": _pmos("gnb", "nb_in", "vddm", "vddm"),
+    "BN": _nmos("gnb", "nb_in", "vddl", "vddl"),
+    "BC": _nmos("gnb", "vddm", "bk", "vss"),
+    "BS": _nmos("bk", "nbs_in", "vss", "vss"),
+    "AP": _pmos("gpa", "pa_in", "vddm", "vddm"),
+    "AN": _nmos("gpa", "pa_in", "vddl", "vddl"),
+    "AC": _nmos("gpa", "vddm", "ak", "vss"),
+    "AS": _nmos("ak", "pas_in", "vss", "vss"),
 }
 SHARE_DRIVE_PORTS = (["nb_in", "nbs_in", "pa_in", "pas_in"], ["gnb", "gpa", "vddm", "vddl", "vss"])
 
@@ -165,13 +172,12 @@ def _devices(sizing, cell, topology):
         what = f"{', '.join(missing)} missing" if missing else f"{', '.join(extra)} not in the block"
         raise SizingError(f"{sizing.path}: cells.{cell} does not match the block ({what})")
     devices = []
-    for name, pins in topology.items():
+    for name, (model, pins) in topology.items():
         entry = sized[name]
-        is_cap = set(pins) == set(CAP_PINS)
-        if is_cap != (entry["model"] == "cap_cmim"):
+        if entry["model"] != model:
             raise SizingError(f"{sizing.path}: cells.{cell}.{name}.model = {entry['model']!r} "
-                              f"does not fit the block, which has a {'cap_cmim' if is_cap else 'MOS'} there")
-        devices.append(Device(name, entry["model"], entry, dict(pins)))
+                              f"does not fit the block, which has a {model} there")
+        devices.append(Device(name, model, entry, dict(pins)))
     return devices
 
 

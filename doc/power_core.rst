@@ -112,7 +112,7 @@ The pulse bench
    * - ``kx_out_v``, ``ky_out_v``, ``ref_kx_out_v``, ``ref_ky_out_v``
      - out when each keeper turns on
 
-The kit's ``ids`` of a PSP device carries no sign, so the crowbar counts a path only while its first node is the higher one. The crowbar probes devices by their schematic names, which an extracted netlist renumbers, so the bench runs on the schematic only until that is solved (``estack:pulse:extracted``).
+The bench prints no ``ls_delay_ns``, because the level shifters do not exist yet, so the stretch row ``ls_delay`` reads "not measured". The kit's ``ids`` of a PSP device carries no sign, so the crowbar counts a path only while its first node is the higher one. The crowbar probes devices by their schematic names, which an extracted netlist renumbers, so the bench runs on the schematic only until that is solved (``estack:pulse:extracted``).
 
 You run one bench over corners while you design with
 

@@ -73,25 +73,25 @@ let dev_gb = vecmax(abs(v([[ g ]]) - v([[ b ]])))
 [% endfor %]
 [% endmacro %]
 
-[# Start each figure from its first diffusion and the worst from its first well, because a start at
+[% macro body_forward(name, device) %]
+[% set sense = 1 if device.model == "sg13_hv_nmos" else -1 %]
+let body_d = vecmax([[ sense ]] * (v([[ device.nets.b ]]) - v([[ device.nets.d ]])))
+let body_s = vecmax([[ sense ]] * (v([[ device.nets.b ]]) - v([[ device.nets.s ]])))
+let [[ name ]] = (body_d + body_s + abs(body_d - body_s)) / 2
+[% endmacro %]
+
+[# Start each figure from its first device and the worst from its first well, because a start at
    -1 V hides a reverse bias of more than 1 V. #]
 [% macro well_bias(prefix, wells, figure) %]
 [[ worst_start(prefix ~ "well_forward_v") ]]
 [% for body, devices in wells.items() %]
 [% for device in devices %]
-[% set first_device = loop.first %]
-[% for pin in ("d", "s") %]
-[% if device.model == "sg13_hv_nmos" %]
-let well_fwd = vecmax(v([[ body ]]) - v([[ device.nets[pin] ]]))
+[% if loop.first %]
+[[ body_forward(figure(body), device) -]]
 [% else %]
-let well_fwd = vecmax(v([[ device.nets[pin] ]]) - v([[ body ]]))
-[% endif %]
-[% if first_device and loop.first %]
-let [[ figure(body) ]] = well_fwd
-[% else %]
+[[ body_forward("well_fwd", device) -]]
 let [[ figure(body) ]] = ([[ figure(body) ]] + well_fwd + abs([[ figure(body) ]] - well_fwd)) / 2
 [% endif %]
-[% endfor %]
 [% endfor %]
 [% if loop.first %]
 let [[ prefix ]]well_forward_v = [[ figure(body) ]]
@@ -100,13 +100,6 @@ set [[ prefix ]]well_forward_v_at = [[ body ]]
 [[ worst_take(prefix ~ "well_forward_v", figure(body), body) ]]
 [% endif %]
 [% endfor %]
-[% endmacro %]
-
-[% macro body_forward(name, device) %]
-[% set sense = 1 if device.model == "sg13_hv_nmos" else -1 %]
-let body_d = vecmax([[ sense ]] * (v([[ device.nets.b ]]) - v([[ device.nets.d ]])))
-let body_s = vecmax([[ sense ]] * (v([[ device.nets.b ]]) - v([[ device.nets.s ]])))
-let [[ name ]] = (body_d + body_s + abs(body_d - body_s)) / 2
 [% endmacro %]
 
 [% macro settle(name, node, first, second, c1, delivered_pc) %]

@@ -106,9 +106,7 @@ def write_schematics(args):
     # every view is built in memory before any file is written
     command = f"estack schematics {args.design}"
     try:
-        sizing = load_sizing(source)
-        if sizing.design != args.design:
-            raise SizingError(f"{source}: design = {sizing.design!r}, not {args.design!r}")
+        sizing = load_sizing(source, args.design)
         found = schematics.blocks(sizing)
         deck = pulse.bench(sizing, found, command, source.relative_to(root))
         written = schematics.write_views(found, source.parent, command, source.relative_to(root))

@@ -3,14 +3,16 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
-
-from estack.schematics import flatten
+from estack.schematics import flatten, templates
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RAILS = {"vddh_u", "vddm_u", "vddl_u", "vddh_r", "vddm_r", "vss"}
 PERIODS = 3
 CP = 2.5e-12
+
+# cap_cmim at cap_typ, per um2 of plate and per um of edge
+MIM_AREA = 1.5e-15
+MIM_EDGE = 40e-18
 
 
 @dataclass(frozen=True)
@@ -50,12 +52,8 @@ def phases(timing):
     kx_off = mn1_on + 0.15
     reference = timing["reference_keeper_after"]
 
-    def pulse(name, low, high, rise, fall, starts_high=False):
+    def pulse(name, low, high, rise, fall):
         events = [Event(rise[0], rise[1], True), Event(fall[0], fall[1], False)]
-        return Phase(name, low, high, starts_high, tuple(events))
-
-    def low_pulse(name, low, high, fall, rise):
-        events = [Event(fall[0], fall[1], False), Event(rise[0], rise[1], True)]
         return Phase(name, low, high, False, tuple(events))
 
     table = [
@@ -132,21 +130,11 @@ def _check_order(phase, timing):
         raise ValueError(f"phase {phase.name}: edges at {times} ns leave the period")
 
 
-def _environment(*folders):
-    return jinja2.Environment(
-        loader=jinja2.FileSystemLoader([BENCHES, *folders]),
-        variable_start_string="[[", variable_end_string="]]",
-        block_start_string="[%", block_end_string="%]",
-        comment_start_string="[#", comment_end_string="#]",
-        keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True,
-        undefined=jinja2.StrictUndefined)
-
-
 def _storage(found, design):
     total = 0.0
     for device in found[f"{design}_storage"].devices:
         width, length = device.sizes["w"], device.sizes["l"]
-        total += 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+        total += MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
     return total
 
 
@@ -154,8 +142,6 @@ def _wells(devices):
     """Devices grouped by a body net that is not a rail."""
     wells = {}
     for device in devices:
-        if device.model == "cap_cmim":
-            continue
         body = device.nets["b"]
         if body in RAILS:
             continue
@@ -171,7 +157,25 @@ def stand_in(path, **values):
     """Text of a small deck that imports the bench's measurement macros."""
     path = Path(path)
     values.setdefault("figure", _figure_name)
-    return _environment(path.parent).get_template(path.name).render(**values)
+    return templates(BENCHES, path.parent).get_template(path.name).render(**values)
+
+
+def bench_ports(found, design):
+    """Bench nets on the ports of the unit and of the reference."""
+    unit = {port: port for port in found[design].ports}
+    unit.update(out="out_u", vddh="vddh_u", vddm="vddm_u", vddl="vddl_u")
+    reference = {port: port for port in found[f"{design}_classd"].ports}
+    reference.update(out="out_r", vddh="vddh_r", vddm="vddm_r", kx_in="kxr_in", ky_in="kyr_in")
+    return unit, reference
+
+
+def bench_devices(found, design):
+    """MOS devices of the unit and of the reference, with the bench's names for their nets."""
+    unit_ports, reference_ports = bench_ports(found, design)
+    unit = flatten(design, found, "xunit", unit_ports)
+    reference = flatten(f"{design}_classd", found, "xref", reference_ports)
+    return ([device for device in unit if device.model != "cap_cmim"],
+            [device for device in reference if device.model != "cap_cmim"])
 
 
 def bench(sizing, found, command, source):
@@ -182,15 +186,11 @@ def bench(sizing, found, command, source):
     for phase in table:
         _check_order(phase, timing)
 
-    core_ports = {port: port for port in found[design].ports}
-    core_ports.update(out="out_u", vddh="vddh_u", vddm="vddm_u", vddl="vddl_u")
-    reference_ports = {port: port for port in found[f"{design}_classd"].ports}
-    reference_ports.update(out="out_r", vddh="vddh_r", vddm="vddm_r", kx_in="kxr_in", ky_in="kyr_in")
-    unit = flatten(design, found, "xunit", core_ports)
-    reference = flatten(f"{design}_classd", found, "xref", reference_ports)
+    core_ports, reference_ports = bench_ports(found, design)
+    unit, reference = bench_devices(found, design)
 
     period = timing["period"] * 1e-9
-    text = _environment().get_template("pulse.sp.j2").render(
+    text = templates(BENCHES).get_template("pulse.sp.j2").render(
         command=command, source=source, design=design,
         unit_cell=design, classd=f"{design}_classd", core="xunit.xcore",
         core_pins=[core_ports[port] for port in found[design].ports],
@@ -198,8 +198,7 @@ def bench(sizing, found, command, source):
         phases=[(phase, pwl(phase, timing)) for phase in table],
         timing=timing, period=period, periods=PERIODS, cp=CP,
         c1=_storage(found, design), initial_s=sizing.initial["s"],
-        unit=[device for device in unit if device.model != "cap_cmim"],
-        reference=[device for device in reference if device.model != "cap_cmim"],
+        unit=unit, reference=reference,
         unit_wells=_wells(unit), reference_wells=_wells(reference),
         figure=_figure_name)
     return text

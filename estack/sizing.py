@@ -77,8 +77,8 @@ def _device(path, where, entry):
             "isolated": isolated}
 
 
-def load_sizing(path):
-    """Read and check a design's sizing.json."""
+def load_sizing(path, design=None):
+    """Read and check a design's sizing.json, for the named design if one is given."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")
@@ -106,6 +106,8 @@ def load_sizing(path):
     for key in ("written_by", "design"):
         if not isinstance(data[key], str) or not data[key].strip():
             raise SizingError(f"{path}: {key} must be a non-empty string")
+    if design is not None and data["design"] != design:
+        raise SizingError(f"{path}: design = {data['design']!r}, not {design!r}")
 
     timing = data["timing"]
     if not isinstance(timing, dict):

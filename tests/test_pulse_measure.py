@@ -415,9 +415,8 @@ def test_real_bench_covers_every_device_well_and_phase():
             for device in members:
                 for pin in "ds":
                     diffusion = device.nets[pin]
-                    sense = (f"v({body}) - v({diffusion})" if device.model == "sg13_hv_nmos"
-                             else f"v({diffusion}) - v({body})")
-                    assert f"let well_fwd = vecmax({sense})\n" in text
+                    sense = 1 if device.model == "sg13_hv_nmos" else -1
+                    assert f"vecmax({sense} * (v({body}) - v({diffusion})))\n" in text
         if prefix == "":
             assert sorted(printed) == sorted(names)
 

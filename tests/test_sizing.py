@@ -98,3 +98,11 @@ def test_bad_file_names_file_and_key(name):
     print(f"  {error.value}")
     assert str(error.value).startswith(f"{CASES / name}: ")
     assert BAD[name] in str(error.value)
+
+
+def test_sizing_of_another_design_is_refused():
+    assert load_sizing(CASES / "valid.json", "powering8m").design == "powering8m"
+    with pytest.raises(SizingError) as error:
+        load_sizing(CASES / "valid.json", "stim15m")
+    print(error.value)
+    assert str(error.value) == f"{CASES / 'valid.json'}: design = 'powering8m', not 'stim15m'"

@@ -197,3 +197,14 @@ def test_write_refuses_another_design(tmp_path):
     with pytest.raises(SizingError, match=r"sizing.json: design = 'powering8m', not 'stim15m'"):
         stack.write("stim15m", tmp_path)
     assert not (tmp_path / "build").exists()
+
+
+def test_floorplan_routes_the_schematic_topology():
+    from estack.schematics import STACK
+
+    print("comparing the stack floorplan with the schematic's topology")
+    assert set(stack.FLOORPLAN) == set(STACK)
+    for name, (kind, _, pins) in stack.FLOORPLAN.items():
+        model, topology = STACK[name]
+        assert model == f"sg13_hv_{kind}", name
+        assert pins == topology, name

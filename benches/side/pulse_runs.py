@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from estack.schematics import flatten  # noqa: E402
+from estack.pulse import bench_devices  # noqa: E402
 from estack.spice import Job  # noqa: E402
 
 BENCH = ROOT / "benches" / "pulse.sp"
@@ -43,10 +43,7 @@ def pulse_job(label, corner, dl=1.0, deck=None, netlists=NETLISTS, extra=()):
 
 def unit_devices(found, design="powering8m"):
     """Devices of the unit with the bench's net names, as benches/pulse.sp sees them."""
-    ports = {port: port for port in found[design].ports}
-    ports.update(out="out_u", vddh="vddh_u", vddm="vddm_u", vddl="vddl_u")
-    return [device for device in flatten(design, found, "xunit", ports)
-            if device.model != "cap_cmim"]
+    return bench_devices(found, design)[0]
 
 
 def device_lines(devices):

@@ -371,9 +371,7 @@ def draw(devices):
 def write(design, root):
     root = pathlib.Path(root)
     source = root / "designs" / design / "sizing.json"
-    sizing = load_sizing(source)
-    if sizing.design != design:
-        raise SizingError(f"{source}: design = {sizing.design!r}, not {design!r}")
+    sizing = load_sizing(source, design)
     devices = stack_devices(sizing)
 
     # draw in memory before the folder is made

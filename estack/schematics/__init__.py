@@ -296,9 +296,10 @@ def flatten(top, found, prefix="", ports=None):
 
 
 # xschem views
-def _environment():
+def templates(*folders):
+    """A jinja2 environment whose delimiters leave SPICE and xschem braces alone."""
     return jinja2.Environment(
-        loader=jinja2.FileSystemLoader(HERE),
+        loader=jinja2.FileSystemLoader([*folders, HERE]),
         variable_start_string="[[", variable_end_string="]]",
         block_start_string="[%", block_end_string="%]",
         comment_start_string="[#", comment_end_string="#]",
@@ -367,7 +368,7 @@ def schematic(block, found, command, source):
         kind = "ipin.sym" if port in block.inputs else "iopin.sym"
         ports.append({"symbol": kind, "x": -400, "y": -400 + index * PIN_PITCH, "net": port})
 
-    text = _environment().get_template("schematic.sch.j2").render(
+    text = templates().get_template("schematic.sch.j2").render(
         command=command, source=source, title=f"{block.name}: {block.title}",
         parts=parts, labels=labels, ports=ports)
     return text
@@ -380,7 +381,7 @@ def symbol(block, command, source):
              "direction": "in" if port in block.inputs else "inout"} for port in block.ports]
     rows = max(len(block.input_list), len(block.others), 1)
     half_height = (rows + 1) * PIN_PITCH // 2
-    return _environment().get_template("symbol.sym.j2").render(
+    return templates().get_template("symbol.sym.j2").render(
         command=command, source=source, name=block.name, pins=pins,
         half_width=SYMBOL_HALF_WIDTH, half_height=half_height)
 

@@ -23,11 +23,18 @@ build/setup.done: pyproject.toml .ci/setup
 	.ci/setup
 	@mkdir -p build && touch $@
 
-# rewrite the committed schematics and the pulse bench from the sizing
+# rewrite the schematics and the pulse bench from the sizing (make schematics DESIGN=NAME)
 schematics:
 	$(PYTHON) -m estack.cli schematics $(DESIGN)
 
+# netlist every cell of one design (make netlist DESIGN=NAME)
 netlist: $(NETLISTS)
+
+# Name the command that writes a missing view, because make alone only says it has no rule.
+# The views are precious, so that make never deletes one as an intermediate file.
+.PRECIOUS: designs/$(DESIGN)/%.sch
+designs/$(DESIGN)/%.sch:
+	@echo "$@ is missing, run estack schematics $(DESIGN) first"; exit 1
 
 build/netlist/%.spice: designs/$(DESIGN)/%.sch $(VIEWS)
 	@mkdir -p build/netlist "$(HOME)/.xschem"

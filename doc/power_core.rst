@@ -3,7 +3,7 @@ Power core of powering8m
 
 The power core drives the output between 0 V and VDDH with a two-high sg13_hv stack and moves part of the load charge into and out of the storage capacitor C1 through two direct share paths. Each share path is a pair of devices with a kept midpoint, so no share passes the fixed-gate cascodes MP2 and MN2. The class-D reference has the same stack, keepers and gate drivers and no storage path, and it is the yardstick of the power rows.
 
-Every device size, the C1 split and the phase timing live in ``designs/powering8m/sizing.json``. In this release the file is written by hand from the requoted direct-share study (vss sink on the NB and PA gates, share-up 2.951 ns at tt), and its first key says so. ``estack schematics powering8m`` writes the xschem schematics, their symbols and the pulse bench from it, and ``estack draw powering8m`` draws the output stack from the same file.
+Every device size, the C1 split and the phase timing live in ``designs/powering8m/sizing.json``. The file is written by ``estack size designs/powering8m.toml`` (see the guide "Sizing the power core"), and its first key says so. After ``initial`` it holds a ``predicted`` object with the figures the sizer expects at the corner points ``tt``, ``ss`` and ``ff`` (for example ``power_ratio``, ``rise_ns`` and ``v1_v``) as finite numbers. The power core release had a hand sizing from the requoted direct-share study, which is kept as the sizer's starting point in ``estack/base.json``. ``estack schematics powering8m`` writes the xschem schematics, their symbols and the pulse bench from it, and ``estack draw powering8m`` draws the output stack from the same file.
 
 Blocks
 ------
@@ -15,26 +15,26 @@ Blocks
      - Devices (W in um)
      - Job
    * - ``powering8m_stack``
-     - MP1 20, MP2 28, MN2 16, MN1 10, MB1 and MB2 2, KX 2, KY 2
+     - MP1 33.95, MP2 59.4, MN2 15.6, MN1 11.55, MB1 and MB2 2, KX 2, KY 2
      - output stack, MN2's isolated p-well held at the lower of x and out by MB1 and MB2
    * - ``powering8m_stack_drive``
-     - four inverters (PMOS 6 or 3, NMOS 3 or 1.5)
+     - four inverters (PMOS 10.5, 3.5 or 3, NMOS 5 or 1.5)
      - MP1 and KY gates on VDDM..VDDH, MN1 and KX gates on 0..VDDM
    * - ``powering8m_share_down``
-     - NA 10 (isolated), NB 70, KM 3 (isolated), self-bias pairs of 0.5, CM 0.2 pF
+     - NA 9.5 (isolated), NB 186.2, KM 3 (isolated), self-bias pairs of 0.5, CM 0.2 pF
      - out to s through NA and NB, midpoint m kept at VDDM by KM except in SD
    * - ``powering8m_share_up``
-     - PB 24, PA 90, KN 3, self-bias pairs of 0.5, CN 0.2 pF
+     - PB 20, PA 110, KN 3, self-bias pairs of 0.5, CN 0.2 pF
      - s to out through PA and PB, midpoint n kept at VDDM by KN except in SU
    * - ``powering8m_level3_na``, ``powering8m_level3_pb``
-     - PH 8, KH 6, QH, PC 4, NC, NL, KL 2 and three control inverters
+     - PH 6.5 to 7.5, KH 5 to 5.5, QH, PC, NC, NL, KL 1.5 to 2 and three control inverters
      - drive NA's and PB's gates to 0, VDDM or VDDH through a stack with kept midpoints h and l
    * - ``powering8m_share_drive``
-     - PMOS 12 to VDDM, NMOS 1.5 to VDDL, sink 2 cascoded by 3
+     - PMOS 31.85 or 14.55 to VDDM, NMOS 4 or 2 to VDDL, sink 5.5 or 2.5 cascoded by 8 or 3.5
      - NB and PA gates, falling edges taken into vss by a short sink pulse
    * - ``powering8m_storage``
-     - four cap_cmim of 45.59 um by 45.59 um
-     - C1, 12.5 pF at cap_typ
+     - four cap_cmim of 49.84 um by 49.84 um
+     - C1, 14.94 pF at cap_typ
    * - ``powering8m_core``
      - the blocks above
      - the power core
@@ -42,7 +42,7 @@ Blocks
      - ``powering8m_core``
      - the unit, which gains the phase generator and the level shifters later
    * - ``powering8m_classd``
-     - ``powering8m_classd_stack`` (MP1 18, MP2 25, MN2 12, MN1 5.5) and ``powering8m_stack_drive``
+     - ``powering8m_classd_stack`` (MP1 21.5, MP2 29.4, MN2 15.6, MN1 7) and ``powering8m_stack_drive``
      - class-D reference, matched to the unit's edges at tt
 
 NMOS devices are drawn at L = 0.6 um and PMOS devices at L = 0.5 um. An NMOS whose bulk is not vss is an isolated NMOS. Every self-biased well is tied to the higher (n-well) or the lower (p-well) of its device's two diffusions by two small cross-coupled devices.
@@ -77,12 +77,12 @@ The reference has ``out``, ``vddh``, ``vddm``, ``vss``, ``p_in``, ``n_in``, ``kx
 Phases
 ------
 
-A period of 125 ns starts with share-up (SU, 2.951 ns of PA gate), then a dead time of 0.5 ns, then pull-up (PU). Share-down (SD, 4.5 ns) starts half a period less one dead time after the rising edge, and pull-down (PD) follows it after one dead time. KX turns on 1 ns after MP1 and is released as MN1 turns on. KY turns on 1 ns after MN1 and is released as MP1 turns on. The reference's keepers take the same releases but turn on 6 ns after its switches, so that out has passed VDDM. ``estack/pulse.py`` builds the phase sources from the ``timing`` table of the sizing and refuses sources whose edges overlap or leave the period.
+A period of 125 ns starts with share-up (SU, 4.231 ns of PA gate at tt), then a dead time of 0.5 ns, then pull-up (PU). Share-down (SD, 3.408 ns) starts half a period less one dead time after the rising edge, and pull-down (PD) follows it after one dead time. KX turns on 1 ns after MP1 and is released as MN1 turns on. KY turns on 1 ns after MN1 and is released as MP1 turns on. The reference's keepers take the same releases but turn on 6 ns after its switches, so that out has passed VDDM. ``estack/pulse.py`` builds the phase sources from the ``timing`` table of the sizing and refuses sources whose edges overlap or leave the period.
 
 The pulse bench
 ---------------
 
-``benches/pulse.sp`` drives the unit and the reference from the same phase sources onto equal 2.5 pF loads. Each cell has rail sources of its own, all from ``{vdd}``. The run starts at the end of pull-down with s at 0.548 vdd and x, y, m and n at their kept levels, runs three periods, keeps the last two and measures the last. Its figures are listed below. The measurements are jinja2 macros in ``benches/measure.j2``, and ``tests/test_pulse_measure.py`` holds each of them to a hand calculation on a stand-in deck.
+``benches/powering8m/pulse.sp`` drives the unit and the reference from the same phase sources onto equal loads. The load is ``load.cp`` of the design's configuration (2.5 pF in ``designs/powering8m.toml``), and the crowbar figure is taken against the same Cp. Each design's bench is written to ``benches/NAME/pulse.sp`` from the shared template ``benches/pulse.sp.j2``. Each cell has rail sources of its own, all from ``{vdd}``. The run starts at the end of pull-down with s at the fraction of vdd that the sizing gives (0.534) and x, y, m and n at their kept levels, runs four periods, keeps the last three and measures the last. Its figures are listed below. The measurements are jinja2 macros in ``benches/measure.j2``, and ``tests/test_pulse_measure.py`` holds each of them to a hand calculation on a stand-in deck.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,83 @@ You run one bench over corners while you design with
    make netlist
    estack bench powering8m --corners tt,ss,ff
 
-and add ``--mc 30`` for mismatch. ``signoff run signoff/powering8m.toml`` measures every row, and the rows of the unit stay open until the unit is drawn.
+and add ``--mc 30`` for mismatch. Each ``--at NAME=VALUES`` is passed to ``signoff sim`` as given. ``--at temp=27`` replaces the temperatures of the rows, which otherwise sweep 0 and 70 °C, and ``--at dl=1.291`` runs the phase sources with the delay line's ratio at ss, because signoff's parameter line follows the bench's own ``.param`` line and so takes its place. Note that ``signoff sim`` also runs the 30 mismatch samples of the ``crowbar_mc`` row unless you give ``--mc 0``. ``signoff run signoff/powering8m.toml`` measures every row, and the rows of the unit stay open until the unit is drawn.
+
+A design without a signoff configuration, such as stim15m, is benched by the project's own ngspice runner instead:
+
+.. code-block:: sh
+
+   estack schematics stim15m
+   make netlist DESIGN=stim15m
+   estack bench stim15m
+
+The bench is run once per corner point on ``build/netlist/NAME.spice`` and ``build/netlist/NAME_classd.spice``, and every figure is printed as ``name = value`` in the order the bench prints it, under a line that names the point and the deck. The run folders are placed in ``build/bench/NAME/``, and the exit status is 1 when any run fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Process
+     - Temperature
+     - vdd
+     - MIM capacitors
+   * - ``tt``
+     - tt
+     - 27 °C
+     - 6.6 V
+     - cap_typ
+   * - ``ss``
+     - ss
+     - 70 °C
+     - 6.27 V
+     - cap_wcs
+   * - ``ff``
+     - ff
+     - 0 °C
+     - 6.93 V
+     - cap_bcs
+
+On this route ``--at`` can set ``temp``, ``vdd`` and ``dl``, one value each, for every point, and ``--mc`` is refused, because mismatch needs a signoff configuration.
 
 Results on the schematic
 ------------------------
+
+The sized point of ``estack size`` was run through ``signoff run signoff/powering8m.toml`` with the bench at four periods, called the sizing run. Its spans over the 18 points of the locked rows are below. Rise and fall hold ts and td at their tt values (dl = 1).
+
+.. list-table:: Sizing run, 18 points
+   :header-rows: 1
+
+   * - Figure
+     - Span
+     - Limit
+   * - rise, fall
+     - 6.02 to 7.25 ns, 5.33 to 6.36 ns
+     - 10 ns
+   * - power ratio
+     - 0.643 to 0.664
+     - 0.85 (0.75 stretch)
+   * - crowbar, over 30 samples at tt
+     - 0.25 to 0.53 %, 0.37 to 0.40 %
+     - 2 %
+   * - settle
+     - 0.001 to 0.72 %
+     - 1 %
+   * - gate, drain and bulk voltage
+     - 3.23 to 3.58 V, 3.25 to 3.61 V, 3.39 to 3.78 V
+     - 3.3 V
+   * - charge returned into VDDH, VDDM, VDDL
+     - 0 pC at every point
+     - 0 pC
+   * - worst forward-biased well, MN2's well
+     - 1.04 to 1.22 V, 0.33 to 0.37 V
+     - 0.4 V
+   * - stack bench, charge returned into VDDM
+     - 0.12 to 0.17 %
+     - 1 %
+
+Against the hand point, the rise at ss fell from 8.86 ns to 7.25 ns and the fall from 7.55 ns to 6.36 ns, while the worst power ratio rose from 0.656 to 0.664, the crowbar from 0.52 % to 0.53 %, the settle figure from 0.58 % to 0.72 % and MN2's well from 0.366 V to 0.367 V. The stack bench, which returned no charge into VDDM with the hand widths, now returns 0.17 % of Cp VDDH at tt through KY, because y is larger with the wider MP1 and MP2. The C1 fault is now caught (0.863 against 0.85 at ff, 70 °C, 6.27 V), and VDDL no longer takes charge back at 70 °C.
+
+The tables that follow are the power-core run of the hand point.
 
 The figures below come from one ``signoff run signoff/powering8m.toml`` of the power core on its schematics, called the power-core run (the release that added the core, before its own rows were given the six temperature and supply points). The nominal columns are the corners' own points, and the last column spans the 18 points of the locked rows (tt, ss and ff at 0 and 70 °C and 6.27, 6.6 and 6.93 V). No shifter energy is charged, because the phase sources are ideal. Charging the study's 0.2 pJ per shifter edge (32 edges of the unit, 8 of the reference) would raise the ratio at tt from 0.632 to about 0.68.
 

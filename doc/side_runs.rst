@@ -1,9 +1,9 @@
 Side runs on the pulse bench
 ============================
 
-The pulse bench (``benches/pulse.sp``) drives the powering8m unit and its class-D reference from ideal PWL phase sources. Their offsets from the two reference edges of each period are multiplied by ``dl``, and every source edge takes ``timing.edge`` (0.5 ns) from ``designs/powering8m/sizing.json``. The real phase generator will be an sg13_hv delay chain on the 0..VDDM rail, so its delay moves with the corner while the bench keeps ``dl = 1``. The runs below put a number on that delay, rerun the bench at ss and ff with the line scaled to match, and test whether slower gate edges lower the overshoot on the driver devices.
+The pulse bench (``benches/powering8m/pulse.sp``) drives the powering8m unit and its class-D reference from ideal PWL phase sources. Their offsets from the two reference edges of each period are multiplied by ``dl``, and every source edge takes ``timing.edge`` (0.5 ns) from ``designs/powering8m/sizing.json``. The real phase generator will be an sg13_hv delay chain on the 0..VDDM rail, so its delay moves with the corner while the bench keeps ``dl = 1``. The runs below put a number on that delay, rerun the bench at ss and ff with the line scaled to match, and test whether slower gate edges lower the overshoot on the driver devices.
 
-Every script is in ``benches/side/``, prints its progress and its table, and writes its ngspice run folders under ``build/side/``. The corners are those of ``signoff/powering8m.limits.toml``, and the chain is also run at ff with 6.6 V.
+The delay chain, scaled-line and edge-shaping runs below were made on the hand sizing of the power core release, before ``estack size`` wrote the present sizing, and their figures are of that point. Every script is in ``benches/side/``, prints its progress and its table, and writes its ngspice run folders under ``build/side/``. The corners are those of ``signoff/powering8m.limits.toml``, and the chain is also run at ff with 6.6 V.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +73,7 @@ The ratios agree with the earlier study (1.31 at ss and 0.84 at ff) to within 0.
 Rise with a scaled delay line
 -----------------------------
 
-``benches/side/delay_line.py`` runs the chain first and rounds its ratios to three digits. It then runs the pulse bench at ss and at ff_6v93, once with ``dl = 1`` and once with ``dl`` equal to the chain's ratio at the same corner. Each run deck is the kit header, ``.include build/netlist/powering8m.spice`` and ``.include build/netlist/powering8m_classd.spice``, and the body of ``benches/pulse.sp`` with ``dl=1`` on its ``.param`` line replaced. Voltages are the worst over the two kept periods, and the device names are the bench's own "worst ... at" lines for the unit.
+``benches/side/delay_line.py`` runs the chain first and rounds its ratios to three digits. It then runs the pulse bench at ss and at ff_6v93, once with ``dl = 1`` and once with ``dl`` equal to the chain's ratio at the same corner. Each run deck is the kit header, ``.include build/netlist/powering8m.spice`` and ``.include build/netlist/powering8m_classd.spice``, and the body of ``benches/powering8m/pulse.sp`` with ``dl=1`` on its ``.param`` line replaced. Voltages are the worst over the two kept periods, and the device names are the bench's own "worst ... at" lines for the unit.
 
 .. list-table:: Pulse bench, ``delay_line.py``, run folders ``build/side/delay_line/RUN``
    :header-rows: 1
@@ -151,7 +151,7 @@ The gate and drain limits of 3.3 V are met at ss and exceeded at ff_6v93 in both
 Driver edge shaping
 -------------------
 
-``benches/side/edge_shaping.py`` loads the sizing with ``estack.sizing.load_sizing``, replaces ``timing["edge"]`` in a copy (``dataclasses.replace`` with a new timing dict), builds the blocks with ``estack.schematics.blocks`` and renders the deck with ``estack.pulse.bench`` into its own run folder. The 0.5 ns variant renders ``benches/pulse.sp`` exactly, apart from its generated-by line, and the script checks this before it runs.
+``benches/side/edge_shaping.py`` loads the sizing with ``estack.sizing.load_sizing``, replaces ``timing["edge"]`` in a copy (``dataclasses.replace`` with a new timing dict), builds the blocks with ``estack.schematics.blocks`` and renders the deck with ``estack.pulse.bench`` into its own run folder. The 0.5 ns variant renders ``benches/powering8m/pulse.sp`` exactly, apart from its generated-by line, and the script checks this before it runs.
 
 The phase table refuses every edge above 0.5 ns. The last edge of ``n_in`` starts 0.5 ns before the next period, so an edge of e ns ends e - 0.5 ns into that period, while share-up has started (``phase n_in: edges at [68.0, 124.5] ns leave the period`` at 1.0 ns). The smaller steps 0.75, 0.6, 0.55 and 0.51 ns were refused in the same way. To still answer the question, the 1.0 ns and 1.5 ns decks were rendered with the end-of-period rule lifted (the order and overlap rules still hold), and they are marked "spill" below. Their results include the late turn-off of MN1 into share-up and are not a design point.
 
@@ -272,6 +272,11 @@ Run time
    * - ss_run2
      - 3.46
      - 16.4 s
+
+Settled pulse runs
+------------------
+
+``benches/side/settled_pulse.py DESIGN`` renders the design's pulse bench with twelve periods (``--periods``), runs it through the project's runner at tt (27 °C, 6.6 V, dl 1), ss (70 °C, 6.27 V, dl 1.2911) and ff (0 °C, 6.93 V, dl 0.8157), and prints the power ratio, both edges, ``settle_pct``, V1 and the VDDH charge of the last period. It exists for stim15m, whose four-period bench ends 2 to 5 % unsettled. Its figures for the sized stim15m are in "Sizing the power core", section Prediction against ngspice. The first twelve-period run at tt stopped at 232.3 ns with "timestep too small", because the phase sources wrote their corners to six digits, which put the fourth period's half-period edges of the 66.667 ns period a few femtoseconds off. The sources now keep ten digits, and the run completes.
 
 Running the scripts
 -------------------

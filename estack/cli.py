@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 PLANNED = {
-    "size": "the four-loss model and the xschem schematics (estack:size)",
     "signoff": "the build-then-sign-off step (estack:draw, estack:views)",
     "views": "the xschem symbol, LEF and Verilog-A views (estack:views)",
     "datasheet": "the datasheet from the sign-off report (estack:views)",
@@ -94,6 +93,7 @@ def derive(args):
 
 def write_schematics(args):
     from estack import pulse, schematics
+    from estack.design import DesignError, load_design
     from estack.sizing import SizingError, load_sizing
 
     root = project_root()
@@ -108,12 +108,14 @@ def write_schematics(args):
     try:
         sizing = load_sizing(source, args.design)
         found = schematics.blocks(sizing)
-        deck = pulse.bench(sizing, found, command, source.relative_to(root))
+        design = load_design(root / "designs" / f"{args.design}.toml")
+        deck = pulse.bench(sizing, found, command, source.relative_to(root), design.cp)
+        bench = root / "benches" / args.design / "pulse.sp"
         written = schematics.write_views(found, source.parent, command, source.relative_to(root))
-        bench = root / "benches" / "pulse.sp"
+        bench.parent.mkdir(parents=True, exist_ok=True)
         bench.write_text(deck)
         written.append(bench)
-    except (SizingError, ValueError) as error:
+    except (SizingError, DesignError, ValueError) as error:
         print(f"estack schematics: {error}", file=sys.stderr)
         return 1
     for path in written:
@@ -122,14 +124,7 @@ def write_schematics(args):
 
 
 def bench(args):
-    import subprocess
-
     root = project_root()
-    config = Path("signoff") / f"{args.design}.toml"
-    if not (root / config).is_file():
-        print(f"estack bench: {root / config} is missing, so design {args.design!r} has no benches",
-              file=sys.stderr)
-        return 1
     corners = [corner.strip() for corner in args.corners.split(",")]
     if not all(corners):
         print(f"estack bench: --corners = {args.corners!r} must name corners, such as tt,ss,ff",
@@ -138,11 +133,28 @@ def bench(args):
     if args.mc is not None and args.mc < 0:
         print(f"estack bench: --mc = {args.mc} is out of range (0 or more samples)", file=sys.stderr)
         return 1
+    for text in args.at:
+        name, _, values = text.partition("=")
+        if not name.strip() or not values.strip():
+            print(f"estack bench: --at {text!r} must be NAME=VALUES, such as temp=0,70 or dl=1.291",
+                  file=sys.stderr)
+            return 1
+
+    config = Path("signoff") / f"{args.design}.toml"
+    if (root / config).is_file():
+        return _bench_signoff(args, root, config, corners)
+    return _bench_runner(args, root, corners)
+
+
+def _bench_signoff(args, root, config, corners):
+    import subprocess
 
     # one schematic run of the pulse bench per corner, output passed through
     worst = 0
     for corner in corners:
         command = ["signoff", "sim", str(config), "pulse", "--schematic", "--corner", corner]
+        for text in args.at:
+            command += ["--at", text]
         if args.mc is not None:
             command += ["--samples", str(args.mc)]
         try:
@@ -152,6 +164,110 @@ def bench(args):
             return 1
         worst = max(worst, status)
     return worst
+
+
+def _bench_overrides(args):
+    """--at values of the runner route, one number each for temp, vdd or dl."""
+    import math
+
+    overrides = {}
+    for text in args.at:
+        name, _, value = (part.strip() for part in text.partition("="))
+        if name not in ("temp", "vdd", "dl"):
+            raise ValueError(f"--at {text!r}: {args.design} has no signoff configuration, so --at "
+                             "can set only temp, vdd or dl")
+        if name in overrides:
+            raise ValueError(f"--at {text!r}: {name} is given twice, and without a signoff "
+                             "configuration it takes one value")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number) or (name != "temp" and number <= 0):
+            kind = "one number" if name == "temp" else "one number above 0"
+            raise ValueError(f"--at {text!r}: without a signoff configuration {name} takes {kind}")
+        overrides[name] = number
+    return overrides
+
+
+def _bench_runner(args, root, corners):
+    import dataclasses
+    from concurrent.futures import ThreadPoolExecutor
+
+    from estack import pulse, spice
+
+    design = args.design
+
+    # every input is checked before the first run
+    if args.mc is not None:
+        print(f"estack bench: --mc {args.mc}: mismatch needs a signoff configuration, and "
+              f"{root / 'signoff' / f'{design}.toml'} is missing", file=sys.stderr)
+        return 1
+    try:
+        overrides = _bench_overrides(args)
+    except ValueError as error:
+        print(f"estack bench: {error}", file=sys.stderr)
+        return 1
+    if any(corner not in pulse.POINTS for corner in corners) or len(set(corners)) != len(corners):
+        print(f"estack bench: --corners = {args.corners!r} must name each of "
+              f"{', '.join(pulse.POINTS)} at most once, because {design} has no signoff configuration",
+              file=sys.stderr)
+        return 1
+    deck = root / "benches" / design / "pulse.sp"
+    if not deck.is_file():
+        print(f"estack bench: {deck} is missing, so design {design!r} has no pulse bench "
+              f"(run estack schematics {design})", file=sys.stderr)
+        return 1
+    netlists = [root / "build" / "netlist" / f"{cell}.spice" for cell in (design, f"{design}_classd")]
+    for netlist in netlists:
+        if not netlist.is_file():
+            print(f"estack bench: {netlist} is missing (run make netlist DESIGN={design})",
+                  file=sys.stderr)
+            return 1
+
+    # one job per corner point, with the overrides of --at
+    text = deck.read_text()
+    dl = overrides.pop("dl", None)
+    points = [dataclasses.replace(pulse.POINTS[corner], **overrides) for corner in corners]
+    try:
+        jobs = [pulse.job(point.name, text, netlists, point, dl) for point in points]
+    except spice.SpiceError as error:
+        print(f"estack bench: {deck}: {error}", file=sys.stderr)
+        return 1
+
+    # run side by side and print each point in the order asked for
+    folder = root / "build" / "bench" / design
+    print(f"estack bench: running {', '.join(corners)} of {design} in {folder.relative_to(root)}",
+          flush=True)
+
+    def attempt(job):
+        try:
+            return spice.run(job, folder)
+        except spice.SpiceError as error:
+            return error
+
+    failed = False
+    with ThreadPoolExecutor(max_workers=min(len(jobs), spice.cores())) as pool:
+        for point, outcome in zip(points, pool.map(attempt, jobs)):
+            print(f"estack bench: estack.spice run at {point.name} ({point.process}, {point.temp:g} C, "
+                  f"{point.vdd:g} V, cap_{point.passives}, dl {1.0 if dl is None else dl:g}) of "
+                  f"{deck.relative_to(root)}", flush=True)
+            if isinstance(outcome, spice.SpiceError):
+                print(f"estack bench: {point.name} failed: {outcome}", file=sys.stderr, flush=True)
+                failed = True
+                continue
+            for name, value in outcome.figures.items():
+                print(f"{name} = {value:.6g}", flush=True)
+    return 1 if failed else 0
+
+
+def size(args):
+    from estack import size as sizer
+
+    if args.starts < 1:
+        print(f"estack size: --starts = {args.starts} is out of range (1 or more)", file=sys.stderr)
+        return 1
+    return sizer.command(args, project_root())
 
 
 def not_built(args):
@@ -183,11 +299,23 @@ def main(argv=None):
     writing.set_defaults(run=write_schematics)
 
     benching = commands.add_parser(
-        "bench", help="run the pulse bench on the schematic through signoff sim, corner by corner")
+        "bench", help="run the pulse bench on the schematic, corner by corner, through signoff sim "
+                      "or, for a design without a signoff configuration, through estack.spice")
     benching.add_argument("design")
     benching.add_argument("--corners", default="tt,ss,ff", help="corners, comma-separated (tt,ss,ff)")
     benching.add_argument("--mc", type=int, help="mismatch samples per corner (signoff's --samples)")
+    benching.add_argument("--at", action="append", default=[], metavar="NAME=VALUES",
+                          help="set vdd, temp or a parameter such as dl, passed to signoff sim "
+                               "(repeatable); without signoff, one value of temp, vdd or dl")
     benching.set_defaults(run=bench)
+
+    sizing = commands.add_parser(
+        "size", help="size a design's power core from its loss model and write its sizing and views")
+    sizing.add_argument("config", help="design configuration, such as designs/powering8m.toml")
+    sizing.add_argument("--seed", type=int, default=8, help="seed of the optimiser's starts (8)")
+    sizing.add_argument("--starts", type=int, default=6, help="optimiser starts (6)")
+    sizing.add_argument("--workers", type=int, help="ngspice runs side by side when characterising")
+    sizing.set_defaults(run=size)
 
     for name, what in PLANNED.items():
         planned = commands.add_parser(name, help=f"not built yet: {what}")

@@ -1,14 +1,23 @@
 """Pulse bench of a power core and its class-D reference."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from estack import spice
 from estack.schematics import flatten, templates
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RAILS = {"vddh_u", "vddm_u", "vddl_u", "vddh_r", "vddm_r", "vss"}
-PERIODS = 3
-CP = 2.5e-12
+PERIODS = 4
+
+# corner points of a design without a signoff configuration
+POINTS = {
+    "tt": spice.Corner("tt", "tt", 27.0, 6.6, "typ"),
+    "ss": spice.Corner("ss", "ss", 70.0, 6.27, "wcs"),
+    "ff": spice.Corner("ff", "ff", 0.0, 6.93, "bcs"),
+}
+DELAY_LINE = re.compile(r"^(\.param\s.*\bdl=)\S+(.*)$", re.MULTILINE)
 
 # cap_cmim at cap_typ, per um2 of plate and per um of edge
 MIM_AREA = 1.5e-15
@@ -109,7 +118,7 @@ def pwl(phase, timing, periods=PERIODS):
             base, offset = _edge_time(event, period, half)
             before, after = (low, high) if event.high else (high, low)
             sign = "-" if offset < 0 else "+"
-            time = f"{index * period + base:g}n{sign}dl*{abs(offset):g}n"
+            time = f"{index * period + base:.10g}n{sign}dl*{abs(offset):.10g}n"
             points.append((time, before))
             points.append((f"{time}+{edge:g}n", after))
     return points
@@ -178,8 +187,17 @@ def bench_devices(found, design):
             [device for device in reference if device.model != "cap_cmim"])
 
 
-def bench(sizing, found, command, source):
-    """The text of benches/pulse.sp."""
+def _capacitance(value):
+    """A capacitance as a SPICE number and as text, such as 2.5p and 2.5 pF."""
+    for scale, prefix in ((1e-9, "n"), (1e-12, "p"), (1e-15, "f")):
+        if value >= scale:
+            break
+    number = f"{value / scale:.6g}"
+    return f"{number}{prefix}", f"{number} {prefix}F"
+
+
+def bench(sizing, found, command, source, cp, periods=PERIODS):
+    """The text of a design's pulse bench, with both cells on a load of cp farads."""
     design = sizing.design
     timing = sizing.timing
     table = phases(timing)
@@ -190,15 +208,32 @@ def bench(sizing, found, command, source):
     unit, reference = bench_devices(found, design)
 
     period = timing["period"] * 1e-9
+    load, load_text = _capacitance(cp)
     text = templates(BENCHES).get_template("pulse.sp.j2").render(
         command=command, source=source, design=design,
         unit_cell=design, classd=f"{design}_classd", core="xunit.xcore",
         core_pins=[core_ports[port] for port in found[design].ports],
         classd_pins=[reference_ports[port] for port in found[f"{design}_classd"].ports],
-        phases=[(phase, pwl(phase, timing)) for phase in table],
-        timing=timing, period=period, periods=PERIODS, cp=CP,
+        phases=[(phase, pwl(phase, timing, periods)) for phase in table],
+        timing=timing, period=period, periods=periods, cp=cp,
+        load=load, load_text=load_text,
         c1=_storage(found, design), initial_s=sizing.initial["s"],
         unit=unit, reference=reference,
         unit_wells=_wells(unit), reference_wells=_wells(reference),
         figure=_figure_name)
     return text
+
+
+def job(label, deck, netlists, corner, dl=None):
+    """A runner job of a pulse bench on schematic netlists, with dl set if given.
+
+    The deck's own .param line sets dl after the runner's header, so a new
+    value replaces the one on that line.
+    """
+    title, _, body = deck.partition("\n")
+    if dl is not None:
+        body, count = DELAY_LINE.subn(rf"\g<1>{dl:.12g}\g<2>", body)
+        if count != 1:
+            raise spice.SpiceError("the bench has no single .param line that sets dl")
+    includes = [f".include {Path(path).resolve()}" for path in netlists]
+    return spice.Job(label, "\n".join([title, *includes, body]), corner)

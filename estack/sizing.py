@@ -1,14 +1,20 @@
 """Sizing source of a design."""
 
-import json
-from dataclasses import dataclass
+import math
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
+
+from estack.sizes import read_json
 
 MIN_LENGTH = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 MODELS = (*MIN_LENGTH, "cap_cmim")
 TIMING = ("period", "edge", "share_up", "share_down", "dead", "kx_after_mp1", "ky_after_mn1",
           "reference_keeper_after", "sink_pulse")
-TOP_KEYS = ("written_by", "design", "units", "timing", "initial", "cells")
+TOP_KEYS = ("written_by", "design", "units", "timing", "initial", "predicted", "cells")
+OPTIONAL = ("predicted",)
+POINTS = ("tt", "ss", "ff")
+FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
 
 
 class SizingError(ValueError):
@@ -23,6 +29,7 @@ class Sizing:
     timing: dict
     initial: dict
     cells: dict
+    predicted: dict = field(default_factory=dict)
 
     def devices(self, cell):
         if cell not in self.cells:
@@ -77,19 +84,34 @@ def _device(path, where, entry):
             "isolated": isolated}
 
 
+def _predicted(path, predicted):
+    """Figures the sizer expects at each corner point, checked and as floats."""
+    if not isinstance(predicted, dict) or not predicted:
+        raise SizingError(f"{path}: predicted must be an object with at least one corner point "
+                          f"({', '.join(POINTS)})")
+    checked = {}
+    for point, figures in predicted.items():
+        if point not in POINTS:
+            raise SizingError(f"{path}: predicted.{point} is not a corner point ({', '.join(POINTS)})")
+        if not isinstance(figures, dict) or not figures:
+            raise SizingError(f"{path}: predicted.{point} must be an object with at least one "
+                              "figure, such as rise_ns")
+        checked[point] = {}
+        for name, value in figures.items():
+            if not FIGURE_NAME.fullmatch(name):
+                raise SizingError(f"{path}: predicted.{point}.{name} is not a figure name "
+                                  "(letters, digits and underscores, such as rise_ns)")
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizingError(f"{path}: predicted.{point}.{name} must be a finite number; "
+                                  f"got {value!r}")
+            checked[point][name] = float(value)
+    return checked
+
+
 def load_sizing(path, design=None):
     """Read and check a design's sizing.json, for the named design if one is given."""
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise SizingError(f"{path}: can't be read ({error.strerror})") from None
-    except UnicodeDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON (not UTF-8 at byte {error.start})") from None
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not valid JSON ({error})") from None
+    data = read_json(path, SizingError)
     if not isinstance(data, dict):
         raise SizingError(f"{path}: must hold one JSON object")
 
@@ -98,7 +120,7 @@ def load_sizing(path, design=None):
     if not keys or keys[0] != "written_by":
         raise SizingError(f"{path}: written_by must be the first key")
     for key in TOP_KEYS:
-        if key not in data:
+        if key not in data and key not in OPTIONAL:
             raise SizingError(f"{path}: {key} is missing")
     unknown = sorted(set(keys) - set(TOP_KEYS))
     if unknown:
@@ -134,6 +156,8 @@ def load_sizing(path, design=None):
         raise SizingError(f"{path}: initial.s = {initial['s']} is out of range, "
                           "a fraction of VDDH between 0 and 1")
 
+    predicted = _predicted(path, data["predicted"]) if "predicted" in data else {}
+
     cells = data["cells"]
     if not isinstance(cells, dict) or not cells:
         raise SizingError(f"{path}: cells must be an object with at least one cell")
@@ -145,4 +169,5 @@ def load_sizing(path, design=None):
                          for name, entry in devices.items()}
 
     return Sizing(path, data["written_by"], data["design"],
-                  {key: float(timing[key]) for key in TIMING}, {"s": float(initial["s"])}, checked)
+                  {key: float(timing[key]) for key in TIMING}, {"s": float(initial["s"])}, checked,
+                  predicted)

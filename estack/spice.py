@@ -14,6 +14,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "bcs", "wcs")
 STEPS = 200_000
 END = "estack: end of control"
+PRINTED_DIGITS = 1e-5
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAULTS = re.compile(
@@ -160,7 +161,9 @@ def figures_of(log, deck, expect=(), steps=None, status=0):
             raise SpiceError(f"{deck}: unparsed figure line {line.strip()!r}") from None
         if not math.isfinite(value):
             raise SpiceError(f"{deck}: {name} is not a finite number ({text})")
-        if name in figures and figures[name] != value:
+        # meas and print show the same figure to different numbers of digits
+        if name in figures and not math.isclose(figures[name], value, rel_tol=PRINTED_DIGITS,
+                                                abs_tol=1e-300):
             raise SpiceError(f"{deck}: {name} is printed twice with different values "
                              f"({figures[name]:g} and {value:g})")
         figures[name] = value

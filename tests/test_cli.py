@@ -22,7 +22,7 @@ def estack(*args, cwd=ROOT, path=None):
                           capture_output=True, text=True, env=environment)
 
 
-@pytest.mark.parametrize("command", ["size", "signoff", "views", "datasheet", "extract"])
+@pytest.mark.parametrize("command", ["signoff", "views", "datasheet", "extract"])
 def test_planned_command_exits_2(command):
     print(f"estack {command}")
     result = estack(command, "powering8m")
@@ -132,6 +132,17 @@ def test_bench_mc_adds_samples(tmp_path):
     assert calls == ["sim signoff/powering8m.toml pulse --schematic --corner ss --samples 30"]
 
 
+def test_bench_passes_at_to_signoff_sim(tmp_path):
+    folder = stand_in_signoff(tmp_path / "bin")
+    result = estack("bench", "powering8m", "--corners", "tt,ss", "--at", "dl=1.291",
+                    "--at", "temp=0,70", "--mc", "0", path=folder)
+    calls = (folder / "calls").read_text().splitlines()
+    print("\n".join(calls))
+    assert result.returncode == 0
+    assert calls == [f"sim signoff/powering8m.toml pulse --schematic --corner {corner} "
+                     "--at dl=1.291 --at temp=0,70 --samples 0" for corner in ("tt", "ss")]
+
+
 def test_bench_returns_the_worst_status(tmp_path):
     folder = stand_in_signoff(tmp_path / "bin", status=1)
     result = estack("bench", "powering8m", "--corners", "tt", path=folder)
@@ -139,7 +150,9 @@ def test_bench_returns_the_worst_status(tmp_path):
 
 
 @pytest.mark.parametrize("args, says", [
-    (["nodesign"], "signoff/nodesign.toml is missing"),
+    (["nodesign"], "benches/nodesign/pulse.sp is missing"),
+    (["powering8m", "--at", "dl"], "--at 'dl' must be NAME=VALUES"),
+    (["powering8m", "--at", "=1.2"], "--at '=1.2' must be NAME=VALUES"),
     (["powering8m", "--corners", "tt,,ff"], "--corners = 'tt,,ff' must name corners"),
     (["powering8m", "--corners", ""], "--corners = '' must name corners"),
     (["powering8m", "--mc", "-1"], "--mc = -1 is out of range"),
@@ -159,3 +172,39 @@ def test_bench_mc_must_be_a_whole_number(tmp_path):
     assert result.returncode == 2
     assert "invalid int value" in result.stderr
     assert not (folder / "calls").exists()
+
+
+# a design without a signoff configuration
+@pytest.fixture(scope="module")
+def stim15m(tmp_path_factory):
+    """A project whose stim15m has a sizing, its views and its bench, and no netlists."""
+    root = tmp_path_factory.mktemp("stim15m")
+    (root / "designs" / "stim15m").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    (root / "designs" / "stim15m.toml").write_bytes((ROOT / "designs" / "stim15m.toml").read_bytes())
+    (root / "designs" / "stim15m" / "sizing.json").write_bytes((CASES / "stim15m.json").read_bytes())
+    result = estack("schematics", "stim15m", cwd=root)
+    assert result.returncode == 0, result.stderr
+    print(f"stim15m project in {root}")
+    return root
+
+
+@pytest.mark.parametrize("args, says", [
+    (["--mc", "30"], "--mc 30: mismatch needs a signoff configuration"),
+    (["--at", "cload=1p"], "--at 'cload=1p': stim15m has no signoff configuration, so --at can set "
+                           "only temp, vdd or dl"),
+    (["--at", "temp=0,70"], "--at 'temp=0,70': without a signoff configuration temp takes one number"),
+    (["--at", "dl=0"], "--at 'dl=0': without a signoff configuration dl takes one number above 0"),
+    (["--at", "vdd=6.27", "--at", "vdd=6.93"], "--at 'vdd=6.93': vdd is given twice"),
+    (["--corners", "tt,sf"], "--corners = 'tt,sf' must name each of tt, ss, ff at most once"),
+    ([], "build/netlist/stim15m.spice is missing (run make netlist DESIGN=stim15m)"),
+])
+def test_bench_without_signoff_refuses_before_any_run(stim15m, tmp_path, args, says):
+    folder = stand_in_signoff(tmp_path / "bin")
+    result = estack("bench", "stim15m", *args, cwd=stim15m, path=folder)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert says in result.stderr
+    assert not (folder / "calls").exists()
+    assert not (stim15m / "build").exists()

@@ -15,7 +15,7 @@ VALID = CASES / "valid.toml"
 
 
 # real configurations
-def test_powering8m_targets_equal_its_limits():
+def test_powering8m_targets_sit_inside_its_limits():
     design = load_design(ROOT / "designs" / "powering8m.toml")
     print(f"powering8m: {design.cp:g} F, {design.frequency:g} Hz, {design.vddh:g} V")
 
@@ -29,18 +29,22 @@ def test_powering8m_targets_equal_its_limits():
     assert design.vddl == pytest.approx(1.2, rel=1e-12)
     assert design.period == pytest.approx(125e-9, rel=1e-12)
     assert "powering8m specification" in design.reason
+    assert (design.rise, design.fall, design.power_ratio) == (9e-9, 9e-9, 0.70)
 
     # compare with the locked rows
     limits = tomllib.loads((ROOT / "signoff" / "powering8m.limits.toml").read_text())
     rows = {row["name"]: row for row in limits["spec"]}
     scale = {"ns": 1e-9, "um": 1e-6, None: 1.0}
-    for name, value in [("rise", design.rise), ("fall", design.fall),
-                        ("power", design.power_ratio), ("width", design.width),
-                        ("height", design.height)]:
+    for name, value, equal in [("rise", design.rise, False), ("fall", design.fall, False),
+                               ("power", design.power_ratio, False), ("width", design.width, True),
+                               ("height", design.height, True)]:
         row = rows[name]
         limit = row["max"] * scale[row.get("unit")]
         print(f"  {name}: design {value:g}, limit {limit:g}")
-        assert value == pytest.approx(limit, rel=1e-12), name
+        if equal:
+            assert value == pytest.approx(limit, rel=1e-12), name
+        else:
+            assert value < limit, name
 
 
 def test_stim15m_loads():

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from estack import pulse, spice
+from estack.design import load_design
 from estack.schematics import FlatDevice, blocks, flatten
 from estack.sizing import load_sizing
 
@@ -374,7 +375,9 @@ def test_real_bench_covers_every_device_well_and_phase():
     sizing = load_sizing(SIZING)
     found = blocks(sizing)
     design = sizing.design
-    text = pulse.bench(sizing, found, f"estack schematics {design}", "designs/powering8m/sizing.json")
+    cp = load_design(ROOT / "designs" / "powering8m.toml").cp
+    text = pulse.bench(sizing, found, f"estack schematics {design}", "designs/powering8m/sizing.json",
+                       cp)
 
     # unit and reference wired as the bench wires them
     core_ports = {port: port for port in found[design].ports}

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from estack import pulse, schematics
+from estack import pulse, schematics, spice
+from estack.design import load_design
 from estack.sizing import SizingError, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,6 +20,9 @@ SIZING = DESIGN / "sizing.json"
 COMMAND = "estack schematics powering8m"
 SOURCE = Path("designs/powering8m/sizing.json")
 NETLISTS = ROOT / "build" / "netlist"
+CP = load_design(ROOT / "designs" / "powering8m.toml").cp
+STIM15M = ROOT / "designs" / "stim15m.toml"
+STIM15M_SIZING = ROOT / "tests" / "cases" / "sizing" / "stim15m.json"
 
 
 @pytest.fixture(scope="module")
@@ -44,9 +48,9 @@ def test_committed_views_are_fresh(found, tmp_path):
 
 
 def test_committed_bench_is_fresh(sizing, found):
-    print("comparing benches/pulse.sp with its generator")
-    text = pulse.bench(sizing, found, COMMAND, SOURCE)
-    assert (ROOT / "benches" / "pulse.sp").read_text() == text
+    print("comparing benches/powering8m/pulse.sp with its generator")
+    text = pulse.bench(sizing, found, COMMAND, SOURCE, CP)
+    assert (ROOT / "benches" / "powering8m" / "pulse.sp").read_text() == text
 
 
 def test_views_name_their_generator(found, tmp_path):
@@ -142,7 +146,7 @@ def test_phase_edges_that_overlap_are_refused(sizing, found):
     timing = dict(sizing.timing, share_up=0.5)
     short = dataclasses.replace(sizing, timing=timing)
     with pytest.raises(ValueError) as error:
-        pulse.bench(short, found, COMMAND, SOURCE)
+        pulse.bench(short, found, COMMAND, SOURCE, CP)
     print(error.value)
     assert "overlap" in str(error.value)
 
@@ -150,7 +154,7 @@ def test_phase_edges_that_overlap_are_refused(sizing, found):
 def test_phase_edges_just_apart_are_kept(sizing, found):
     timing = dict(sizing.timing, share_up=0.51)
     kept = dataclasses.replace(sizing, timing=timing)
-    assert "vpa_in" in pulse.bench(kept, found, COMMAND, SOURCE)
+    assert "vpa_in" in pulse.bench(kept, found, COMMAND, SOURCE, CP)
 
 
 def test_phase_table_at_tt_matches_the_hand_over_times(sizing):
@@ -161,7 +165,9 @@ def test_phase_table_at_tt_matches_the_hand_over_times(sizing):
     assert (mp1_on.edge, mp1_on.offset) == ("rise", timing["share_up"] + timing["dead"])
     mn1_on = table["n_in"].events[0]
     assert mn1_on.edge == "fall" and not mn1_on.high
-    assert half + mn1_on.offset == pytest.approx(67.5)
+    # 62 ns is half of the 125 ns period less one dead time; MN1 follows SD, its edge and a dead time
+    assert half == pytest.approx(62.0)
+    assert half + mn1_on.offset == pytest.approx(62.0 + timing["share_down"] + 0.5 + 0.5)
     keeper_y = table["ky_in"].events[1]
     assert keeper_y.offset - mn1_on.offset == pytest.approx(timing["ky_after_mn1"])
     reference_y = table["kyr_in"].events[1]
@@ -186,11 +192,113 @@ def test_schematics_with_a_bad_sizing_write_nothing(tmp_path):
     design.mkdir(parents=True)
     (tmp_path / "signoff").mkdir()
     (tmp_path / "benches").mkdir()
-    text = SIZING.read_text().replace('"w": 70.0', '"w": -70.0')
+    configuration = ROOT / "designs" / "powering8m.toml"
+    (tmp_path / "designs" / "powering8m.toml").write_bytes(configuration.read_bytes())
+    text, count = re.subn(r'("NB": \{"model": "sg13_hv_pmos", "w": )([0-9.]+)', r"\1-\2",
+                          SIZING.read_text())
+    assert count == 1
+    width = re.search(r'"NB": \{"model": "sg13_hv_pmos", "w": (-[0-9.]+)', text).group(1)
     (design / "sizing.json").write_text(text)
     result = estack("schematics", "powering8m", cwd=tmp_path)
     print(result.stderr.strip())
     assert result.returncode == 1
-    assert "cells.powering8m_share_down.NB.w = -70.0 is out of range" in result.stderr
+    assert f"cells.powering8m_share_down.NB.w = {width} is out of range" in result.stderr
     assert sorted(path.name for path in design.iterdir()) == ["sizing.json"]
     assert not any((tmp_path / "benches").iterdir())
+
+
+def stim15m_project(tmp_path, configured=True):
+    """A bare project with the stim15m sizing case and, if configured, the design's own file."""
+    design = tmp_path / "designs" / "stim15m"
+    design.mkdir(parents=True)
+    (tmp_path / "signoff").mkdir()
+    (design / "sizing.json").write_bytes(STIM15M_SIZING.read_bytes())
+    if configured:
+        (tmp_path / "designs" / "stim15m.toml").write_bytes(STIM15M.read_bytes())
+    return design
+
+
+def test_bench_load_follows_the_design(tmp_path):
+    stim15m_project(tmp_path)
+    result = estack("schematics", "stim15m", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "estack schematics: wrote benches/stim15m/pulse.sp" in result.stdout
+    text = (tmp_path / "benches" / "stim15m" / "pulse.sp").read_text()
+    lines = text.splitlines()
+    print(lines[0])
+
+    # both loads, the title and the crowbar's Cp * VDDH at 200 fF
+    assert lines[0] == "pulse bench: stim15m unit and class-D reference on 200 fF"
+    assert lines[1] == ("* Generated by estack schematics stim15m from designs/stim15m/sizing.json "
+                        "and benches/pulse.sp.j2; do not edit.")
+    assert "cpu out_u 0 200f" in lines and "cpr out_r 0 200f" in lines
+    crowbar = next(line for line in lines if line.startswith("let crowbar_pct = "))
+    print(crowbar)
+    assert crowbar.endswith("/ (2e-13*vdd_v)")
+    assert "2.5p" not in text and "2.5e-12" not in text
+
+
+def test_schematics_without_a_design_configuration_write_nothing(tmp_path):
+    design = stim15m_project(tmp_path, configured=False)
+    result = estack("schematics", "stim15m", cwd=tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert f"{tmp_path / 'designs' / 'stim15m.toml'}: can't be read" in result.stderr
+    assert sorted(path.name for path in design.iterdir()) == ["sizing.json"]
+    assert not (tmp_path / "benches").exists()
+
+
+def test_runner_job_sets_dl_on_the_bench_line(sizing, found):
+    text = pulse.bench(sizing, found, COMMAND, SOURCE, CP)
+    netlists = [NETLISTS / "powering8m.spice", NETLISTS / "powering8m_classd.spice"]
+    job = pulse.job("ss", text, netlists, pulse.POINTS["ss"], dl=1.291)
+    lines = job.deck.splitlines()
+    print(next(line for line in lines if line.startswith(".param ")))
+    assert lines[0] == text.splitlines()[0]
+    assert lines[1:3] == [f".include {path}" for path in netlists]
+    assert ".param vh={vdd} vm={vdd/2} vl={1.2*vdd/6.6} dl=1.291" in lines
+    assert job.corner == spice.Corner("ss", "ss", 70.0, 6.27, "wcs")
+
+    # a deck without the line is refused, so that dl never stays at 1 unnoticed
+    with pytest.raises(spice.SpiceError, match="no single .param line that sets dl"):
+        pulse.job("ss", text.replace(" dl=1\n", "\n"), netlists, pulse.POINTS["ss"], dl=1.291)
+
+
+# a longer run keeps every phase source going to its end, which the settled side run needs
+@pytest.mark.parametrize("periods", [4, 6])
+def test_bench_runs_the_periods_asked_for(periods):
+    sizing = load_sizing(STIM15M_SIZING)
+    found = schematics.blocks(sizing)
+    text = pulse.bench(sizing, found, "tests", "sizing.json", 200e-15, periods=periods)
+    period = sizing.timing["period"] * 1e-9
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    last = f"+ {{{(periods - 1) * sizing.timing['period']:g}n+dl*"
+    print(f"{periods} periods: {tran}; phase edges from {last}")
+    assert tran == f"tran 20p {periods * period:g} {period:g}"
+    assert last in text and f"+ {{{periods * sizing.timing['period']:g}n+dl*" not in text
+
+
+# Six digits would put the fourth period's half-period edges of a 66.667 ns period at
+# 232.834 ns, a few fs from their exact place, and ngspice's step collapsed there.
+def test_phase_edges_keep_every_digit_of_the_period():
+    sizing = load_sizing(STIM15M_SIZING)
+    timing = dict(sizing.timing, period=66.667)
+    points = [time for phase in pulse.phases(timing) for time, _ in pulse.pwl(phase, timing, 4)]
+    print(", ".join(point for point in points if point.startswith("232.")))
+    assert any(point.startswith("232.8345n") for point in points)
+    assert not any(point.startswith("232.834n") for point in points)
+
+
+# stim15m's views and bench as estack size wrote them through the same templates
+def test_committed_stim15m_views_and_bench_are_fresh(tmp_path):
+    folder = ROOT / "designs" / "stim15m"
+    source = Path("designs/stim15m/sizing.json")
+    sizing = load_sizing(ROOT / source, "stim15m")
+    found = schematics.blocks(sizing)
+    written = schematics.write_views(found, tmp_path, "estack schematics stim15m", source)
+    print(f"comparing {len(written)} generated views and the bench with designs/stim15m")
+    for path in written:
+        assert (folder / path.name).read_text() == path.read_text(), path.name
+    text = pulse.bench(sizing, found, "estack schematics stim15m", source,
+                       load_design(STIM15M).cp)
+    assert (ROOT / "benches" / "stim15m" / "pulse.sp").read_text() == text

@@ -31,6 +31,17 @@ def test_valid_file_loads_at_the_limits():
     assert devices["MN2"] == {"model": "sg13_hv_nmos", "w": 16.0, "l": 0.6, "ng": 4, "isolated": True}
     assert devices["MB1"]["w"] == 1.0
     assert sizing.devices("powering8m_storage") == {"C1": {"model": "cap_cmim", "w": 7.0, "l": 7.0}}
+    assert sizing.predicted == {}
+
+
+def test_predicted_figures_load_per_corner_point():
+    sizing = load_sizing(CASES / "predicted.json")
+    print(f"predicted.json: {sizing.predicted}")
+    assert list(sizing.predicted) == ["tt", "ss"]
+    assert sizing.predicted["tt"] == {"power_ratio": 0.62, "rise_ns": 4.1, "fall_ns": 3.9,
+                                      "v1_v": 3.6, "v2_v": 2.8}
+    assert sizing.predicted["ss"]["rise_ns"] == 5.0
+    assert isinstance(sizing.predicted["ss"]["rise_ns"], float)
 
 
 def test_missing_cell_names_file_and_key():
@@ -86,6 +97,11 @@ BAD = {
     "cap_under_minimum.json": "cells.powering8m_storage.C1.w = 6.99 is out of range, at least 7 um",
     "share_up_at_half_period.json": "timing.share_up = 61.5 is out of range",
     "initial_at_one.json": "initial.s = 1 is out of range",
+    "predicted_as_list.json": "predicted must be an object with at least one corner point",
+    "predicted_unknown_point.json": "predicted.sf is not a corner point (tt, ss, ff)",
+    "predicted_empty_point.json": "predicted.tt must be an object with at least one figure",
+    "predicted_figure_as_text.json": "predicted.tt.rise_ns must be a finite number; got '4.1 ns'",
+    "predicted_not_finite.json": "predicted.ff.power_ratio must be a finite number; got nan",
     "absent.json": "can't be read",
 }
 

@@ -242,6 +242,13 @@ def test_bad_output_fails(name, message):
     assert str(error.value).startswith(f"deck/{name}: ")
 
 
+# meas prints seven digits and print six, so the two lines of one figure differ a little
+def test_a_figure_printed_twice_to_different_digits_is_one_figure():
+    figures = spice.figures_of(output("printed_twice_rounded.out"), "deck/rounded")
+    print(f"out_low_v = {figures['out_low_v']:g}")
+    assert figures["out_low_v"] == pytest.approx(-7.709043e-09, rel=1e-12)
+
+
 def test_nonzero_exit_without_a_fault_line_fails():
     print("clean output but ngspice exit status 1")
     with pytest.raises(spice.SpiceError, match="exited with status 1"):

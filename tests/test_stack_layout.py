@@ -151,9 +151,12 @@ def test_bulk_switches_draw(devices, width):
     (2.5, r"MB1: w = 2.5 um per finger is too wide, its gate strip comes within 0.21 um of MN2's"),
 ])
 def test_bulk_switch_that_does_not_fit_is_refused(devices, width, reason):
-    print(f"MB1 and MB2 at {width:g} um")
+    # MN2 as four fingers of 4 um, beside which a 2.5 um bulk switch no longer fits
+    sized = with_switches(devices, width)
+    sized["MN2"].update(w=16.0, ng=4)
+    print(f"MB1 and MB2 at {width:g} um beside MN2 at 16 um in four fingers")
     with pytest.raises(ValueError, match=reason):
-        stack.draw(with_switches(devices, width))
+        stack.draw(sized)
 
 
 # floorplan against the sizing

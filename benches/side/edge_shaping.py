@@ -14,10 +14,12 @@ from pulse_runs import (BENCH, NETLISTS, ROOT, device_lines, print_table, pulse_
                         ranked, unit_devices, worst_devices)
 
 from estack import pulse, schematics  # noqa: E402
+from estack.design import load_design  # noqa: E402
 from estack.sizing import load_sizing  # noqa: E402
 from estack.spice import TT, run_all  # noqa: E402
 
 SOURCE = Path("designs/powering8m/sizing.json")
+CP = load_design(ROOT / "designs" / "powering8m.toml").cp
 RUNS = ROOT / "build" / "side" / "edge_shaping"
 EDGES = (0.5, 1.0, 1.5)
 SMALLER = (0.75, 0.6, 0.55, 0.51)
@@ -58,12 +60,12 @@ def render(sizing, found, edge, spill=False):
     variant = dataclasses.replace(sizing, timing={**sizing.timing, "edge": edge})
     command = f"benches/side/edge_shaping.py (edge {edge:g} ns)"
     if not spill:
-        return pulse.bench(variant, found, command, SOURCE)
+        return pulse.bench(variant, found, command, SOURCE, CP)
 
     # Let the last edge of a phase run into the next period. The phase table
     # refuses this, because n_in then still rises while share-up has started.
     with mock.patch.object(pulse, "_check_order", spill_allowed):
-        return pulse.bench(variant, found, command, SOURCE)
+        return pulse.bench(variant, found, command, SOURCE, CP)
 
 
 def weak_netlist(scale):
@@ -109,7 +111,7 @@ def main():
     own = render(sizing, found, sizing.timing["edge"]).split("\n", 2)
     committed = BENCH.read_text().split("\n", 2)
     same = own[0] == committed[0] and own[2] == committed[2]
-    print(f"edge_shaping: edge {sizing.timing['edge']:g} ns renders benches/pulse.sp "
+    print(f"edge_shaping: edge {sizing.timing['edge']:g} ns renders benches/powering8m/pulse.sp "
           f"{'exactly, apart from its generated-by line' if same else 'DIFFERENTLY'}", flush=True)
     if not same:
         return 1

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from estack.pulse import bench_devices  # noqa: E402
 from estack.spice import Job  # noqa: E402
 
-BENCH = ROOT / "benches" / "pulse.sp"
+BENCH = ROOT / "benches" / "powering8m" / "pulse.sp"
 NETLISTS = (ROOT / "build" / "netlist" / "powering8m.spice",
             ROOT / "build" / "netlist" / "powering8m_classd.spice")
 FIGURES = ("rise_ns", "fall_ns", "out_high_v", "power_ratio", "v2_v", "settle_pct", "crowbar_pct",
@@ -42,7 +42,7 @@ def pulse_job(label, corner, dl=1.0, deck=None, netlists=NETLISTS, extra=()):
 
 
 def unit_devices(found, design="powering8m"):
-    """Devices of the unit with the bench's net names, as benches/pulse.sp sees them."""
+    """Devices of the unit with the bench's net names, as benches/powering8m/pulse.sp sees them."""
     return bench_devices(found, design)[0]
 
 

@@ -1,0 +1,299 @@
+Sizing the power core
+=====================
+
+``estack size`` sizes the power core of a design from a model of its losses. It reads the design's configuration, characterises the sg13_hv devices on the design's load, and finds the widths of the eight switches, the storage capacitor C1, the share times, the dead time and the sink pulse at which the worst power ratio over the three corner points is smallest while every constraint holds. It then writes ``designs/NAME/sizing.json`` and the schematics and pulse bench through the same templates as ``estack schematics``.
+
+.. code-block:: console
+
+   estack size designs/powering8m.toml
+   make netlist
+   estack bench powering8m --corners tt --at temp=27 --at vdd=6.6 --at dl=1 --mc 0
+
+The command prints the progress of each optimiser start, the sized widths against the starting point, the predicted figures per corner point, the energy over a sweep of C1 and the constraints that are within 2 % of their limit. A configuration that can't be read stops it before anything is written, with the file and the key at fault. A sized point that breaks a constraint after rounding is printed, and nothing is written. ``--seed`` (8) and ``--starts`` (6) set the optimiser's starts, and ``--workers`` sets how many characterisation runs go side by side.
+
+Every other device of the core starts from ``estack/base.json``, the power core's hand sizing at 2.5 pF, scaled to the design's load with a floor of 0.5 um (7 um a side for cap_cmim). The drivers of MP1, MN1, NA, PB, NB and PA keep their ratio to the switch that they drive. The keepers, the well-bias pairs and the control inverters of the three-level drivers keep their scaled widths.
+
+Characterisation
+----------------
+
+``estack/devices.py`` runs the decks in ``estack/decks/devices/`` at three points and writes ``designs/NAME/devices.json``. The file records a hash of the kit's model files, of the decks and of the design's load and supply, and ``estack size`` characterises again only when one of them has changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Process
+     - Temperature
+     - VDDH
+     - cap_cmim
+   * - tt
+     - tt
+     - 27 °C
+     - 6.6 V
+     - typ
+   * - ss
+     - ss
+     - 70 °C
+     - 6.27 V
+     - wcs
+   * - ff
+     - ff
+     - 0 °C
+     - 6.93 V
+     - bcs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - How it is measured
+   * - gate capacitance on and off, drain capacitance off (fF/um)
+     - a 10 mV ramp on the terminal of a 10 um device and the charge it draws, so the overlap is included
+   * - ``pull_up``, ``pull_down``
+     - MP1 with MP2, and MN1 with MN2, moving out on Cp from the level a share leaves to 90 % or 10 % of VDDH
+   * - ``share_down``, ``share_up``
+     - NB with NA, and PA with PB, sharing out with a storage node of 5 Cp, each device's well on its source as its self-bias pair holds it
+   * - ``classd_pull_up``, ``classd_pull_down``
+     - the reference's pairs, over the full swing
+   * - ``driver_pmos``, ``driver_nmos``
+     - one device charging or discharging a small load to half the swing
+   * - delay line
+     - stage delay of a chain of sg13_hv inverters on 0..VDDM against tt
+
+Each pair is run at three width pairs and fitted to R = r1 / W1 + r2 / W2 in Ohm um, and a fourth run at twice the base width is held out of the fit. For powering8m the held-out runs land within 0.7 % of the fit for the PMOS pulls and share-down, 3.1 to 3.4 % for share-up and 3.2 to 4.5 % for the NMOS pulls. At 200 fF the NMOS pulls are 6.4 to 7.1 % out, because the fit runs at single fingers of 0.8 um. The effective resistances are about 1.8 times the operating-point values of the plan for the stack pairs, so an edge predicted from operating points would be far too fast.
+
+.. list-table:: Fits of powering8m at tt (kOhm um, first device, second device)
+   :header-rows: 1
+
+   * - Pair
+     - r1
+     - r2
+   * - pull_up (MP1, MP2)
+     - 11.65
+     - 10.86
+   * - pull_down (MN1, MN2)
+     - 3.50
+     - 3.59
+   * - share_down (NB, NA)
+     - 9.59
+     - 3.48
+   * - share_up (PA, PB)
+     - 20.60
+     - 6.18
+
+The delay line runs 1.291 times slower at ss and 0.816 times as long at ff than at tt.
+
+The loss model
+--------------
+
+``estack/losses.py`` evaluates one corner point in closed form. Each transition of out is a chain of exponential stages, each between two capacitors through the fitted resistance of the devices that conduct.
+
+- Share-up. From PA's turn-on, out and the node x that follows it through MN2 share with s and n through PA and PB for ts (share-up times the delay line's ratio).
+- Pull-up. From MP1's turn-on, one dead time later, out rises from V2 to VDDH through MP1 and MP2.
+- Share-down. NA conducts for two dead times before NB, so out first shares with m alone. Then out shares with s and m through NA and NB until NB turns off. The charge that y gives back through MP2 down to VDDM plus |Vtp| joins out.
+- Pull-down. From MN1's turn-on, out falls from V1 to 0 through MN1 and MN2.
+
+Because every stage is affine in the start level of s, two evaluations of one cycle give the settled s, V1 and V2. The 10-90 % rise and fall are the first crossings of 10 % and 90 % of VDDH in the chain.
+
+The four losses enter as follows. The switch resistance sets the level that each share reaches in ts and the edges. The gate and junction capacitance of every device is charged once a cycle from the rail its driver sits on: MP1, KY and the upper half of the three-level drivers from VDDH, MN1, KX, NB, PA and the lower half from VDDM. The middle control inverters of the three-level drivers charge from VDDM and discharge into VDDL twice a cycle. The NB and PA gates fall through the vss sink for the sink pulse plus one edge time, and VDDL then finishes them to its level, drawing charge when the sink went below VDDL and taking it back when it stopped above. The shifters, which the bench does not have yet, are charged at the study's 0.2 pJ per edge, 32 edges for the unit and 8 for the reference, and only in the ratio that the optimiser minimises. The charging loss of C1 is the energy that the shares leave behind, because out starts PU from V2 and PD from V1.
+
+Each rail's net charge counts only when it is drawn, as on the bench. The reference is sized so that its tt edges equal the unit's, with the ratio MP2 / MP1 and MN2 / MN1 of the base, and its charges are counted the same way.
+
+The optimum
+-----------
+
+scipy's SLSQP minimises the largest power ratio over the three points, in the epigraph form, from the base point and five more starts drawn with the fixed seed. Every variable lives on a log scale between its bounds: 0.3 to 3 times the base width for each switch, 1 to 20 Cp for C1, 0.3 ns up to 8 ns times the target edge over 10 ns for the share times, the edge time to 1.5 ns for the dead time and 0.15 to 0.8 ns for the sink pulse. During the search every constraint keeps a margin of 2 % of its limit (0.02 pC for the rail charges), so that rounding the widths to 0.5 um and the fingers to 0.05 um keeps the limits. The best start that meets every constraint wins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Limit
+   * - rise and fall at tt, ss and ff, with ts and td scaled by the delay line
+     - the design's targets (9.0 ns for powering8m)
+   * - MIM area, and the total device area at 8.8 um2 per um of width (the drawn output stack)
+     - 80 % of the footprint each
+   * - C1 as two rows of two square plates 2 um apart
+     - across the square root of 80 % of the footprint
+   * - s against NB's and PA's gates at VDDL, and against VDDM
+     - 3.3 V
+   * - the sunk NB and PA gate against the highest s
+     - 3.3 V
+   * - the output stack alone, from MN1's gate edge until out is below VDDM + |Vtp|, as in its own bench
+     - 1.5 ns, half an edge before that bench turns KY on
+   * - each keeper (KX, KY, KM, KN) against the narrower device that moves its midpoint
+     - a third of its width
+   * - net charge of VDDH, VDDM and VDDL at every point
+     - 0 or more
+   * - edges of every phase source
+     - one edge time apart, inside the period
+
+For a design with a sign-off configuration, the output stack must also draw in its floorplan. MN2's fingers are made fewer and wider until MB1 and MB2 fit beside its gate strip. stim15m's stack does not draw at 0.5 um bulk switches, and it is not drawn in this release, so the command only notes it.
+
+Results for powering8m
+----------------------
+
+The figures below come from ``estack size designs/powering8m.toml`` (seed 8, all six starts reach the same point) and from the pulse bench on the sized schematics, run as ``estack bench powering8m --corners C --at temp=T --at vdd=V --at dl=D --mc 0`` at the three points with the delay line's ratio D, called the sizing runs. The hand columns are the same three bench runs on the schematics of the power core release, with the bench at four periods.
+
+.. list-table:: Sized point against the hand point
+   :header-rows: 1
+
+   * - Quantity
+     - Hand
+     - Sized
+   * - MP1, MP2 (um)
+     - 20, 28
+     - 33.95, 59.4
+   * - MN2, MN1 (um)
+     - 16, 10
+     - 15.6, 11.55
+   * - NA, NB (um)
+     - 10, 70
+     - 9.5, 186.2
+   * - PB, PA (um)
+     - 24, 90
+     - 20, 110
+   * - C1
+     - 12.5 pF (4 x 45.59 um)
+     - 14.94 pF (4 x 49.84 um)
+   * - share-up, share-down, dead, sink (ns at tt)
+     - 2.951, 4.5, 0.5, 0.3
+     - 4.231, 3.408, 0.5, 0.473
+   * - reference MP1, MP2, MN2, MN1 (um)
+     - 18, 25, 12, 5.5
+     - 21.5, 29.4, 15.6, 7
+   * - power ratio at tt, ss, ff
+     - 0.633, 0.628, 0.640
+     - 0.646, 0.640, 0.654
+   * - rise at tt, ss, ff (ns)
+     - 7.14, 9.52, 5.65
+     - 6.44, 8.46, 5.17
+   * - fall at tt, ss, ff (ns)
+     - 6.84, 8.83, 5.58
+     - 5.63, 7.30, 4.59
+   * - VDDL net charge at tt (pC)
+     - 0.051
+     - 0.492
+   * - worst gate, drain and bulk voltage at tt (V)
+     - 3.40, 3.42, 3.58
+     - 3.40, 3.42, 3.59
+   * - worst gate, drain and bulk voltage at ff (V)
+     - 3.58, 3.58, 3.74
+     - 3.58, 3.58, 3.74
+   * - worst forward-biased well, MN2's well at tt (V)
+     - 1.17, 0.36
+     - 1.15, 0.35
+
+The hand point misses the 9.0 ns target at ss by half a nanosecond once the delay line scales its times. The sized point meets it with a wider pull-up, a longer share-up and a shorter share-down, and it pays about 0.013 of power ratio for it. The pull-down stays near the hand widths because the output stack's own bench turns KY on 2 ns after MN1, and the stack alone must have pulled out below VDDM + |Vtp| by then. A first sizing without that constraint narrowed MN1 and MN2 to 7.5 and 10.5 um, and the stack bench then returned 0.95 % of its charge into VDDM at ss against 0 % before. The model predicts 0.687 with the shifters at every point, inside the 0.70 target. The longer sink pulse takes the NB and PA gates below VDDL, so VDDL now draws charge at every point, and the return of up to 0.09 pC that the hand point gave at 70 °C is gone. The worst device voltages change by 0.01 V or less, MN2's bulk figure rising by 0.01 V.
+
+The sweep below holds every other value at the optimum. The energy falls by less than 1 % for each quarter more C1 above 5 Cp, while the MIM area grows in proportion, so the optimum sits where the two rows of plates fill the footprint rather than at a C1 that the energy alone would choose.
+
+.. list-table:: C1 sweep of powering8m (estack size, model only)
+   :header-rows: 1
+
+   * - C1 (pF)
+     - C1 / Cp
+     - energy at tt (pJ)
+     - worst ratio with shifters
+     - rise at ss (ns)
+     - MIM area (um2)
+   * - 5.97
+     - 2.39
+     - 75.43
+     - 0.730
+     - 8.97
+     - 4233
+   * - 8.96
+     - 3.58
+     - 73.11
+     - 0.707
+     - 8.90
+     - 6221
+   * - 11.95
+     - 4.78
+     - 71.87
+     - 0.695
+     - 8.86
+     - 8210
+   * - 14.94
+     - 5.97
+     - 71.10
+     - 0.687
+     - 8.84
+     - 10200
+   * - 18.67
+     - 7.47
+     - 70.47
+     - 0.682
+     - 8.81
+     - 12687
+   * - 23.90
+     - 9.56
+     - 69.91
+     - 0.678
+     - 8.80
+     - 16170
+
+Prediction against ngspice
+--------------------------
+
+The model leaves out the shifters, as the bench does, in the columns below. Errors are the prediction less the simulation, over the simulation.
+
+.. list-table:: powering8m, sizing runs
+   :header-rows: 1
+
+   * - Point
+     - ratio model / bench
+     - rise model / bench (ns)
+     - fall model / bench (ns)
+   * - tt
+     - 0.639 / 0.646 (-1.0 %)
+     - 6.72 / 6.44 (+4.4 %)
+     - 5.58 / 5.63 (-0.9 %)
+   * - ss
+     - 0.634 / 0.640 (-0.8 %)
+     - 8.84 / 8.46 (+4.4 %)
+     - 7.26 / 7.30 (-0.5 %)
+   * - ff
+     - 0.644 / 0.654 (-1.6 %)
+     - 5.39 / 5.17 (+4.2 %)
+     - 4.52 / 4.59 (-1.6 %)
+
+stim15m has no sign-off configuration, so ``estack bench stim15m --corners C --at dl=D`` runs its bench through the project's ngspice runner. Its four periods leave s unsettled at 200 fF (``settle_pct`` 3.5, 4.6 and 2.2 %), because the model puts s about 0.1 V too high and C1 is 13 Cp. ``benches/side/settled_pulse.py stim15m`` runs the same bench for twelve periods, where it settles to 0.6, 0.9 and 0.3 %, and those runs are the comparison.
+
+.. list-table:: stim15m, twelve-period runs (four-period runs in brackets)
+   :header-rows: 1
+
+   * - Point
+     - ratio model / bench
+     - rise model / bench (ns)
+     - fall model / bench (ns)
+   * - tt
+     - 0.725 / 0.803 (0.791), -9.7 %
+     - 3.71 / 3.91 (3.89), -5.1 %
+     - 3.73 / 3.46 (3.47), +7.9 %
+   * - ss
+     - 0.721 / 0.803 (0.786), -10.2 %
+     - 4.91 / 5.20 (5.17), -5.7 %
+     - 4.88 / 4.55 (4.56), +7.3 %
+   * - ff
+     - 0.728 / 0.805 (0.798), -9.5 %
+     - 2.96 / 3.10 (3.09), -4.6 %
+     - 3.00 / 2.77 (2.78), +8.1 %
+
+Every prediction lands within 15 % of ngspice for both designs. The largest error is stim15m's power ratio, about 10 % low. At 200 fF the parts that do not scale with the load weigh more: the midpoint capacitors CM and CN sit at their 7 um floor (0.08 pF each against 0.2 pF of load), and the 0.5 um keepers, well-bias pairs and control inverters carry more junction per um than the 10 um devices that were characterised. The model's VDDH charge is 20 % below the bench's there. The edges of both designs err by 4 to 8 %. The rise is predicted 4 % slow for powering8m and 5 % fast for stim15m, and stim15m's fall is 8 % slow, because the NA-only stage is taken to start at NA's phase edge while NA's three-level driver brings its gate to VDDH about 0.5 ns later (seen in a waveform dump of stim15m's bench at tt).
+
+Timing
+------
+
+With ``devices.json`` in place, ``estack size designs/powering8m.toml`` takes 4.1 s, of which the optimiser takes 3.8 s for 5212 model evaluations, and ``estack size designs/stim15m.toml`` takes 3.3 s (on two cores, ``taskset -c 0,1``, 4.7 s for powering8m). The characterisation takes 48 s for powering8m and 47 s for stim15m on two workers pinned to two cores: 21 s for the nine capacitance, driver and delay-chain runs, of which the delay chains take most, and about 9 s for the 24 pair runs of each point.
+
+What is not covered
+-------------------
+
+- The pulse bench starts s at one fraction of VDDH for every corner, the model's s at tt (0.534). With three periods, the sized point's s ended the run between 0.529 and 0.541 of VDDH over the 18 points and was still moving outwards, and the settle row read 1.18 % at ss, 70 °C, 6.27 V. The bench therefore runs four periods. Writing settled node voltages per corner and condition is not built.
+- Ending a share on a level detect instead of a fixed tap is not weighed.
+- MP2's n-well stays on VDDH, and a self-biased n-well is not weighed.
+- The shifter energy is the study's estimate per edge, the same for both loads. At 200 fF the 32 edges alone are as large as the unit's own energy per cycle, so stim15m's predicted ratio with shifters is 1.22 to 1.26, far above its own 0.85 target, and the optimiser's objective for stim15m is dominated by a constant.
+- stim15m's output stack can't be drawn at its sizes by the present floorplan.
+- The comparison for powering8m is on the schematic. The plan's proof is on the extracted unit, which waits for the layout and the extractor.

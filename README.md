@@ -27,15 +27,18 @@ estack needs these on PATH: `signoff` (the sign-off command), ngspice, xschem, K
 | ngspice runner (`estack/spice.py`) | a fresh run folder per run with the kit's `.spiceinit`, corner and mismatch sections, one thread per run, runs side by side, a step limit per run |
 | `estack derive` (`estack/derive.py`) | the one-capacitor cycle from charge conservation in sympy, checked in ngspice with ideal switches |
 | Layout primitives (`estack/layout/primitives.py`) | multi-finger sg13_hv NMOS and PMOS, isolated NMOS, ptap and ntap rings, contacts and vias, pins |
-| Sizing source (`designs/powering8m/sizing.json`, `estack/sizing.py`) | every device of the power core and the reference, C1 as four cap_cmim devices, the phase timing and the start level of s, written by hand from the requoted direct-share study |
+| Device characterisation (`estack/devices.py`, `estack/decks/devices/`, `designs/NAME/devices.json`) | gate and drain capacitance per um, the series resistance of the six device pairs that move out, driver resistance and the delay line's ratio, at tt, ss and ff on the design's load, rebuilt only when the kit, the decks or the load change |
+| Loss model (`estack/losses.py`) | the share and stack steps as chains of exponential stages, V1, V2 and s in steady state, the charge per rail of the unit and of the class-D reference, the power ratio and the 10-90 % edges |
+| `estack size` (`estack/size.py`, `estack/base.json`) | the widths of the eight switches, C1, the share and dead times and the sink pulse at the smallest worst power ratio that meets every constraint, written to `sizing.json` and the schematics |
+| Sizing source (`designs/NAME/sizing.json`, `estack/sizing.py`) | every device of the power core and the reference, C1 as four cap_cmim devices, the phase timing, the start level of s and the figures that `estack size` predicts at tt, ss and ff |
 | Power core schematics (`estack schematics`, `estack/schematics/`) | the unit `powering8m`, its core and blocks, and the class-D reference `powering8m_classd`, as generated xschem schematics and symbols |
-| Pulse bench (`benches/pulse.sp`, `estack/pulse.py`, `benches/*.j2`) | unit and reference on equal 2.5 pF loads from the same phase sources, every figure of the locked pulse rows and the project's own rows, measured on the schematic |
-| `estack bench` | the pulse bench through `signoff sim ... --schematic`, corner by corner |
+| Pulse bench (`benches/NAME/pulse.sp`, `estack/pulse.py`, `benches/*.j2`) | unit and reference on equal loads of the design's `load.cp` from the same phase sources, every figure of the locked pulse rows and the project's own rows, measured on the schematic |
+| `estack bench` | the pulse bench through `signoff sim ... --schematic`, corner by corner, or through the project's ngspice runner for a design without a signoff configuration |
 | Output stack `powering8m_stack` | generated schematic, layout, stack bench |
 | Guard-ring check (`make check-rings`) | fails any MOS device that no guard ring of the right type encloses |
 | Everything else of the plan | open, one row each in `signoff/pending` |
 
-`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/pulse.sp` from the sizing. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, and `--mc N` adds `--samples N`. It judges nothing, and its exit status is the worst of the runs. The other subcommands (`size`, `signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`.
+`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/powering8m/pulse.sp` from the sizing and the load of `designs/powering8m.toml`. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `make netlist DESIGN=NAME` netlists the schematics of any design into `build/netlist/`. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, `--mc N` adds `--samples N`, and every `--at NAME=VALUES` is passed on as given. It judges nothing, and its exit status is the worst of the runs. A design without `signoff/NAME.toml`, such as stim15m, is run by `estack.spice` instead, at tt, ss and ff with one value each of `temp`, `vdd` or `dl` from `--at`. `estack size designs/powering8m.toml` characterises the devices if `designs/powering8m/devices.json` is missing or stale, sizes the power core from its loss model, prints the predicted figures per corner and the energy over a sweep of C1, and writes `sizing.json`, the schematics and the pulse bench. A sized point that breaks a constraint is printed and not written. The other subcommands (`signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`, and the sizing in the guide "Sizing the power core".
 
 ## Design configurations
 
@@ -53,14 +56,14 @@ A design is described by `designs/NAME.toml`. Every physical value is a string w
 | `targets.power_ratio` | supply power against the class-D reference | a plain number | above 0, below 1 |
 | `targets.reason` | where the targets come from | text | not empty |
 
-A missing key, an unknown key, a wrong type, a value out of range, an unknown unit or an unknown kit stops every command with a message that names the file and the key, and nothing is written. The targets of powering8m equal the limits of its specification. stim15m has no locked specification, so its file gives its own targets and their reason.
+A missing key, an unknown key, a wrong type, a value out of range, an unknown unit or an unknown kit stops every command with a message that names the file and the key, and nothing is written. The footprint of powering8m equals the limits of its specification, and its targets are tighter (9.0 ns edges at ss, 70 °C, 6.27 V and a power ratio of 0.70), so that the rows keep their margin after extraction. stim15m has no locked specification, so its file gives its own targets and their reason.
 
 ## Repository
 
 | Folder | Holds |
 |---|---|
-| `estack/` | the package: command line, design configurations, ngspice runner, cycle derivation and its deck template (`estack/decks/`), the sizing reader, layout primitives and cells, ring check |
-| `designs/` | the design configurations, and per design its sizing (`sizing.json`) and xschem schematics |
+| `estack/` | the package: command line, design configurations, ngspice runner, cycle derivation and the characterisation decks (`estack/decks/`), the loss model and the sizer, the sizing reader, schematic templates, layout primitives and cells, ring check |
+| `designs/` | the design configurations, and per design its characterisation (`devices.json`), sizing (`sizing.json`) and xschem schematics |
 | `benches/` | ngspice decks that the sign-off runs, the pulse bench's templates, and the side runs in `benches/side/` |
 | `signoff/` | the sign-off configuration, the locked limits, the open list |
 | `tests/` | pytest suites, `cases/` (inputs the project writes), `fixtures/` (files taken from elsewhere), `faults/` (planted patches) |

@@ -9,14 +9,14 @@ Sizing the power core
    make netlist
    estack bench powering8m --corners tt --at temp=27 --at vdd=6.6 --at dl=1 --mc 0
 
-The command prints the progress of each optimiser start, the sized widths against the starting point, the predicted figures per corner point, the energy over a sweep of C1 and the constraints that are within 2 % of their limit. A configuration that can't be read stops it before anything is written, with the file and the key at fault. A sized point that breaks a constraint after rounding is printed, and nothing is written. ``--seed`` (8) and ``--starts`` (6) set the optimiser's starts, and ``--workers`` sets how many characterisation runs go side by side.
+The command prints the progress of each optimiser start, the sized widths against the starting point, the predicted figures per corner point, whether the worst predicted ratio with the shifters meets the design's power target, the energy over a sweep of C1 and the constraints that are within 2 % of their limit. The power target is printed against the objective and is not a constraint, so a design that misses it is still sized and written. A configuration that can't be read stops it before anything is written, with the file and the key at fault. A sized point that breaks a constraint after rounding is printed, and nothing is written. ``--seed`` (8) and ``--starts`` (6) set the optimiser's starts, and ``--workers`` sets how many characterisation runs go side by side.
 
 Every other device of the core starts from ``estack/base.json``, the power core's hand sizing at 2.5 pF, scaled to the design's load with a floor of 0.5 um (7 um a side for cap_cmim). The drivers of MP1, MN1, NA, PB, NB and PA keep their ratio to the switch that they drive. The keepers, the well-bias pairs and the control inverters of the three-level drivers keep their scaled widths.
 
 Characterisation
 ----------------
 
-``estack/devices.py`` runs the decks in ``estack/decks/devices/`` at three points and writes ``designs/NAME/devices.json``. The file records a hash of the kit's model files, of the decks and of the design's load and supply, and ``estack size`` characterises again only when one of them has changed.
+``estack/devices.py`` runs the decks in ``estack/decks/devices/`` at three points and writes ``designs/NAME/devices.json``. The file records a hash of the kit's model files, of the decks with ``estack/devices.py``, and of the design's load and supply, and ``estack size`` characterises again only when one of them has changed.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ Characterisation
    * - delay line
      - stage delay of a chain of sg13_hv inverters on 0..VDDM against tt
 
-Each pair is run at three width pairs and fitted to R = r1 / W1 + r2 / W2 in Ohm um, and a fourth run at twice the base width is held out of the fit. For powering8m the held-out runs land within 0.7 % of the fit for the PMOS pulls and share-down, 3.1 to 3.4 % for share-up and 3.2 to 4.5 % for the NMOS pulls. At 200 fF the NMOS pulls are 6.4 to 7.1 % out, because the fit runs at single fingers of 0.8 um. The effective resistances are about 1.8 times the operating-point values of the plan for the stack pairs, so an edge predicted from operating points would be far too fast.
+Each pair is run at three width pairs and fitted to R = r1 / W1 + r2 / W2 in Ohm um, and a fourth run at twice the base width is held out of the fit. For powering8m the held-out runs land within 0.7 % of the fit for the PMOS pulls and share-down, 3.1 to 3.4 % for share-up and 3.2 to 4.5 % for the NMOS pulls. At 200 fF, where the fit runs at single fingers of 0.8 um, the NMOS pulls are 6.4 to 7.1 % out, and the cause was not checked. The effective resistances are about 1.8 times the operating-point values of the plan for the stack pairs, so an edge predicted from operating points would be far too fast.
 
 .. list-table:: Fits of powering8m at tt (kOhm um, first device, second device)
    :header-rows: 1
@@ -186,7 +186,7 @@ The figures below come from ``estack size designs/powering8m.toml`` (seed 8, all
 
 The hand point misses the 9.0 ns target at ss by half a nanosecond once the delay line scales its times. The sized point meets it with a wider pull-up, a longer share-up and a shorter share-down, and it pays about 0.013 of power ratio for it. The pull-down stays near the hand widths because the output stack's own bench turns KY on 2 ns after MN1, and the stack alone must have pulled out below VDDM + |Vtp| by then. A first sizing without that constraint narrowed MN1 and MN2 to 7.5 and 10.5 um, and the stack bench then returned 0.95 % of its charge into VDDM at ss against 0 % before. The model predicts 0.687 with the shifters at every point, inside the 0.70 target. The longer sink pulse takes the NB and PA gates below VDDL, so VDDL now draws charge at every point, and the return of up to 0.09 pC that the hand point gave at 70 °C is gone. The worst device voltages change by 0.01 V or less, MN2's bulk figure rising by 0.01 V.
 
-The sweep below holds every other value at the optimum. The energy falls by less than 1 % for each quarter more C1 above 5 Cp, while the MIM area grows in proportion, so the optimum sits where the two rows of plates fill the footprint rather than at a C1 that the energy alone would choose.
+The sweep below holds every other value at the optimum. In this model the energy keeps falling as C1 grows, by less than 1 % for each quarter more C1 above 5 Cp, while the MIM area grows in proportion. The optimum is therefore the largest C1 that two rows of two plates fit into the footprint, and the model does not show the optimum below the largest C1 that the plan expected. The share time constant tends to R Cp as C1 grows, so it does not stop the fall, and an interior optimum would need a cost on the MIM area, which the model does not have.
 
 .. list-table:: C1 sweep of powering8m (estack size, model only)
    :header-rows: 1
@@ -259,6 +259,26 @@ The model leaves out the shifters, as the bench does, in the columns below. Erro
      - 5.39 / 5.17 (+4.2 %)
      - 4.52 / 4.59 (-1.6 %)
 
+The rail charges agree less well than the ratio. The model under-counts VDDH and VDDL and over-counts VDDM, and the errors in energy partly cancel, so the ratio's agreement is not evidence for each loss term on its own.
+
+.. list-table:: powering8m net charge per cycle at tt, model / sizing run (pC)
+   :header-rows: 1
+
+   * - Rail
+     - Unit
+     - Reference
+   * - VDDH
+     - 9.98 / 10.85 (-8 %)
+     - 16.82 / 17.41 (-3 %)
+   * - VDDM
+     - 1.53 / 0.60 (+155 %)
+     - 0.07 / -0.25
+   * - VDDL
+     - 0.18 / 0.49 (-64 %)
+     - none
+
+The largest part of the model's VDDM charge is the NB and PA gates, 0.55 pF of gate and driver junction together, charged from VDDL to VDDM once a cycle, about 1.15 pC. The bench draws 0.60 pC from VDDM in all, so either the gate charge is smaller over that swing than the average of the on and off capacitances, or charge comes back into VDDM from m, n and y that the model does not count. The reference returns 0.25 pC into VDDM on the bench, where the model expects it to draw. Neither was traced further.
+
 stim15m has no sign-off configuration, so ``estack bench stim15m --corners C --at dl=D`` runs its bench through the project's ngspice runner. Its four periods leave s unsettled at 200 fF (``settle_pct`` 3.5, 4.6 and 2.2 %), because the model puts s about 0.1 V too high and C1 is 13 Cp. ``benches/side/settled_pulse.py stim15m`` runs the same bench for twelve periods, where it settles to 0.6, 0.9 and 0.3 %, and those runs are the comparison.
 
 .. list-table:: stim15m, twelve-period runs (four-period runs in brackets)
@@ -292,8 +312,9 @@ What is not covered
 -------------------
 
 - The pulse bench starts s at one fraction of VDDH for every corner, the model's s at tt (0.534). With three periods, the sized point's s ended the run between 0.529 and 0.541 of VDDH over the 18 points and was still moving outwards, and the settle row read 1.18 % at ss, 70 °C, 6.27 V. The bench therefore runs four periods. Writing settled node voltages per corner and condition is not built.
+- The charge per rail is off by up to 2.5 times on VDDM at tt, as the rail table above shows, and the model's constraint that every rail draws net charge is only as good as those figures. On the bench every rail of the unit draws at every point.
 - Ending a share on a level detect instead of a fixed tap is not weighed.
 - MP2's n-well stays on VDDH, and a self-biased n-well is not weighed.
-- The shifter energy is the study's estimate per edge, the same for both loads. At 200 fF the 32 edges alone are as large as the unit's own energy per cycle, so stim15m's predicted ratio with shifters is 1.22 to 1.26, far above its own 0.85 target, and the optimiser's objective for stim15m is dominated by a constant.
+- The shifter energy is the study's estimate per edge, the same for both loads. At 200 fF the 32 edges alone are as large as the unit's own energy per cycle, so stim15m's predicted ratio with shifters is 1.18 to 1.26, far above its own 0.85 target, which the command reports as not met, and the optimiser's objective for stim15m is dominated by a constant.
 - stim15m's output stack can't be drawn at its sizes by the present floorplan.
 - The comparison for powering8m is on the schematic. The plan's proof is on the extracted unit, which waits for the layout and the extractor.

@@ -542,6 +542,12 @@ def report(design, result, values, problem, log=print):
             f"{figures['v1_v']:6.3f} {figures['s_min_v']:6.3f} {figures['s_max_v']:6.3f} "
             f"{figures['vddh_net_pc']:8.3f} {figures['vddm_net_pc']:8.3f} {figures['vddl_net_pc']:8.3f}")
 
+    # the power target is the objective's yardstick, not a constraint
+    worst = max(figures["power_ratio_shifters"] for figures in result.predicted.values())
+    verdict = "met" if worst <= design.power_ratio else "NOT met"
+    log(f"power ratio target {design.power_ratio:g}: worst predicted {worst:.3f} with the shifters, "
+        f"{verdict}")
+
     # C1 sweep
     log("")
     log("C1 sweep, every other value held at the optimum:")

@@ -202,3 +202,16 @@ def test_no_starts_is_refused(capsys):
     error = capsys.readouterr().err
     print(error.strip())
     assert status == 1 and "--starts = 0 is out of range" in error
+
+
+# the power target line, just met and just missed
+def test_power_target_line():
+    result, values, problem = size.size(DESIGN, DEVICES, starts=1, log=_quiet)
+    worst = max(figures["power_ratio_shifters"] for figures in result.predicted.values())
+    for target, says in ((worst + 1e-6, ", met"), (worst - 1e-6, ", NOT met")):
+        lines = []
+        size.report(dataclasses.replace(DESIGN, power_ratio=target), result, values, problem,
+                    log=lines.append)
+        line = next(line for line in lines if line.startswith("power ratio target"))
+        print(line)
+        assert line.endswith(says)

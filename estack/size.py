@@ -68,8 +68,6 @@ class Result:
     cells: dict
     timing: dict
     predicted: dict
-    start: np.ndarray
-    found: np.ndarray
     evaluations: int
     seconds: float
     feasible: bool
@@ -140,7 +138,6 @@ class Problem:
         self.rounded = rounded
         self.evaluations = 0
 
-        factor = self.cp / (self.base["load_pf"] * 1e-12)
         stack = self.cells[f"{self.name}_stack"]
         down, up = self.cells[f"{self.name}_share_down"], self.cells[f"{self.name}_share_up"]
         self.start_widths = {name: max(SMALLEST, cell[name]["w"]) for cell in (stack, down, up)
@@ -161,7 +158,6 @@ class Problem:
                      "share_down": 8.0 * edge_scale, "dead": 1.5, "sink_pulse": 0.8}
         for name in SWITCHES:
             self.low[name] = max(SMALLEST, self.low[name])
-        self.factor = factor
 
     # variables live in [0, 1], on a log scale between the bounds
     def values(self, unit):
@@ -388,7 +384,7 @@ def optimise(problem, seed=SEED, starts=STARTS, log=print):
 
     first = np.clip(problem.unit(problem.start), 0, 1)
     found = search(costs, constraints, first, seed, starts, log=log)
-    return found, first, time.monotonic() - began
+    return found, time.monotonic() - began
 
 
 def drawable_fingers(devices):
@@ -420,7 +416,7 @@ def size(design, devices, seed=SEED, starts=STARTS, drawn=True, log=print):
     problem = Problem(design, devices)
     log(f"estack size: {design.name}: {len(NAMES)} variables, {len(problem.points)} points, "
         f"seed {seed}, {starts} starts")
-    found, start, seconds = optimise(problem, seed, starts, log=log)
+    found, seconds = optimise(problem, seed, starts, log=log)
     values = problem.values(found)
 
     # round, fit MN2's fingers to the floorplan, then predict the point as written
@@ -436,7 +432,7 @@ def size(design, devices, seed=SEED, starts=STARTS, drawn=True, log=print):
         log(f"estack size: {'' if drawn else 'note: '}{refusal}")
         margins["error"] = refusal
     feasible = all(value >= -1e-3 for key, value in margins.items() if key != "error")
-    return Result(cells, timing, predicted, start, found, problem.evaluations, seconds, feasible,
+    return Result(cells, timing, predicted, problem.evaluations, seconds, feasible,
                   margins), values, rounded
 
 

@@ -184,7 +184,7 @@ The figures below come from ``estack size designs/powering8m.toml`` (seed 8, all
      - 1.17, 0.36
      - 1.15, 0.35
 
-The hand point misses the 9.0 ns target at ss by half a nanosecond once the delay line scales its times. The sized point meets it with a wider pull-up, a longer share-up and a shorter share-down, and it pays about 0.013 of power ratio for it. The pull-down stays near the hand widths because the output stack's own bench turns KY on 2 ns after MN1, and the stack alone must have pulled out below VDDM + |Vtp| by then. A first sizing without that constraint narrowed MN1 and MN2 to 7.5 and 10.5 um, and the stack bench then returned 0.95 % of its charge into VDDM at ss against 0 % before. The model predicts 0.687 with the shifters at every point, inside the 0.70 target. The longer sink pulse takes the NB and PA gates below VDDL, so VDDL now draws charge at every point, and the return of up to 0.09 pC that the hand point gave at 70 °C is gone. The worst device voltages change by 0.01 V or less, MN2's bulk figure rising by 0.01 V.
+The hand point misses the 9.0 ns target at ss by half a nanosecond once the delay line scales its times. The sized point meets it with a wider pull-up, a longer share-up and a shorter share-down, and it pays about 0.013 of power ratio for it. The pull-down stays near the hand widths because the output stack's own bench turns KY on 2 ns after MN1, and the stack alone must have pulled out below VDDM + |Vtp| by then. A first sizing without that constraint narrowed MN1 and MN2 to 7.5 and 10.5 um, and the stack bench then returned 0.95 % of its charge into VDDM at ss against 0 % before. With the constraint it returns 0.17 % at tt, still above the hand point's 0 %, because y is larger with the wider MP1 and MP2. The model predicts 0.687 with the shifters at every point, inside the 0.70 target. The longer sink pulse takes the NB and PA gates below VDDL, so VDDL now draws charge at every point, and the return of up to 0.09 pC that the hand point gave at 70 °C is gone. The worst device voltages change by 0.01 V or less, MN2's bulk figure rising by 0.01 V.
 
 The sweep below holds every other value at the optimum. In this model the energy keeps falling as C1 grows, by less than 1 % for each quarter more C1 above 5 Cp, while the MIM area grows in proportion. The optimum is therefore the largest C1 that two rows of two plates fit into the footprint, and the model does not show the optimum below the largest C1 that the plan expected. The share time constant tends to R Cp as C1 grows, so it does not stop the fall, and an interior optimum would need a cost on the MIM area, which the model does not have.
 
@@ -301,7 +301,7 @@ stim15m has no sign-off configuration, so ``estack bench stim15m --corners C --a
      - 2.96 / 3.10 (3.09), -4.6 %
      - 3.00 / 2.77 (2.78), +8.1 %
 
-Every prediction lands within 15 % of ngspice for both designs. The largest error is stim15m's power ratio, about 10 % low. At 200 fF the parts that do not scale with the load weigh more: the midpoint capacitors CM and CN sit at their 7 um floor (0.08 pF each against 0.2 pF of load), and the 0.5 um keepers, well-bias pairs and control inverters carry more junction per um than the 10 um devices that were characterised. The model's VDDH charge is 20 % below the bench's there. The edges of both designs err by 4 to 8 %. The rise is predicted 4 % slow for powering8m and 5 % fast for stim15m, and stim15m's fall is 8 % slow, because the NA-only stage is taken to start at NA's phase edge while NA's three-level driver brings its gate to VDDH about 0.5 ns later (seen in a waveform dump of stim15m's bench at tt).
+Every prediction lands within 15 % of ngspice for both designs. The largest error is stim15m's power ratio, about 10 % low. At 200 fF the parts that do not scale with the load weigh more: the midpoint capacitors CM and CN sit at their 7 um floor (0.08 pF each against 0.2 pF of load), and the 0.5 um keepers, well-bias pairs and control inverters carry more junction per um than the 10 um devices that were characterised. The model's VDDH charge is 20 % below the bench's there. The edges of both designs err by 4 to 8 %. The rise is predicted 4 % slow for powering8m and 5 % fast for stim15m, and stim15m's fall is 8 % slow, probably because the NA-only stage is taken to start at NA's phase edge while NA's three-level driver brings its gate to VDDH about 0.5 ns later (seen in a waveform dump of the tt bench of an earlier stim15m sizing).
 
 Timing
 ------

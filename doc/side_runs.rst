@@ -37,7 +37,7 @@ The delay chain, scaled-line and edge-shaping runs below were made on the hand s
 Delay chain
 -----------
 
-``benches/side/delay_chain.sp`` holds ten inverters (sg13_hv_pmos 2 um / 0.5 um, sg13_hv_nmos 1 um / 0.6 um) on the 0..VDDM rail. Every stage drives the next one and three dummy inverters, so the fanout is four, and the input is a pulse with 0.5 ns edges. The stage delay is taken at VDDM / 2 from n2 to n8, over six stages and both input edges, so that neither the ideal input nor the lighter last load enters the mean. ``benches/side/delay_chain.py`` adds the corner header through ``estack.spice`` and runs the four corners.
+The chain deck, ``estack/decks/devices/delay_chain.sp``, is the one that ``estack size`` characterises the delay line with. The runs below were made with an earlier copy of it in ``benches/side/``, which held the same circuit and measurements. It holds ten inverters (sg13_hv_pmos 2 um / 0.5 um, sg13_hv_nmos 1 um / 0.6 um) on the 0..VDDM rail. Every stage drives the next one and three dummy inverters, so the fanout is four, and the input is a pulse with 0.5 ns edges. The stage delay is taken at VDDM / 2 from n2 to n8, over six stages and both input edges, so that neither the ideal input nor the lighter last load enters the mean. ``benches/side/delay_chain.py`` adds the corner header through ``estack.spice`` and runs the four corners.
 
 .. list-table:: Stage delay, ``delay_chain.py``, run folders ``build/side/delay_chain/chain_CORNER``
    :header-rows: 1
@@ -276,7 +276,7 @@ Run time
 Settled pulse runs
 ------------------
 
-``benches/side/settled_pulse.py DESIGN`` renders the design's pulse bench with twelve periods (``--periods``), runs it through the project's runner at tt (27 °C, 6.6 V, dl 1), ss (70 °C, 6.27 V, dl 1.2911) and ff (0 °C, 6.93 V, dl 0.8157), and prints the power ratio, both edges, ``settle_pct``, V1 and the VDDH charge of the last period. It exists for stim15m, whose four-period bench ends 2 to 5 % unsettled. Its figures for the sized stim15m are in "Sizing the power core", section Prediction against ngspice. The first twelve-period run at tt stopped at 232.3 ns with "timestep too small", because the phase sources wrote their corners to six digits, which put the fourth period's half-period edges of the 66.667 ns period a few femtoseconds off. The sources now keep ten digits, and the run completes.
+``benches/side/settled_pulse.py DESIGN`` renders the design's pulse bench with twelve periods (``--periods``), runs it through the project's runner at tt (27 °C, 6.6 V, dl 1), ss (70 °C, 6.27 V) and ff (0 °C, 6.93 V) with dl from the design's ``devices.json`` (1.2911 and 0.8157), and prints the power ratio, both edges, ``settle_pct``, V1 and the VDDH charge of the last period. It exists for stim15m, whose four-period bench ends 2 to 5 % unsettled. Its figures for the sized stim15m are in "Sizing the power core", section Prediction against ngspice. The first twelve-period run at tt stopped at 232.3 ns with "timestep too small", because the phase sources wrote their corners to six digits, which put the fourth period's half-period edges of the 66.667 ns period a few femtoseconds off. The sources now keep ten digits, and the run completes.
 
 Running the scripts
 -------------------

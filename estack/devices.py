@@ -19,11 +19,7 @@ DECKS = HERE.parent / "decks" / "devices"
 WRITTEN_BY = "estack size (estack/devices.py) from estack/decks/devices/*; do not edit"
 UNITS = {"capacitance": "fF/um", "resistance": "Ohm um", "time": "ns"}
 
-POINTS = {
-    "tt": spice.Corner("tt", "tt", 27.0, 6.6, "typ"),
-    "ss": spice.Corner("ss", "ss", 70.0, 6.27, "wcs"),
-    "ff": spice.Corner("ff", "ff", 0.0, 6.93, "bcs"),
-}
+POINTS = spice.POINTS
 
 # widths in um, loads in F
 BASE_WIDTH = 10.0

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from estack.pulse import MIM_AREA, MIM_EDGE
+from estack.pulse import mim_capacitance
 
 # cap_cmim against cap_typ
 PASSIVES = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
@@ -131,9 +131,7 @@ class Core:
 
     def capacitor(self, cell, name):
         device = self.device(cell, name)
-        width, length = device["w"], device["l"]
-        plate = MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
-        return plate * PASSIVES[self.point.passives]
+        return mim_capacitance(device["w"], device["l"]) * PASSIVES[self.point.passives]
 
     def storage(self):
         cell = f"{self.design}_storage"

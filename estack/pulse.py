@@ -12,11 +12,7 @@ RAILS = {"vddh_u", "vddm_u", "vddl_u", "vddh_r", "vddm_r", "vss"}
 PERIODS = 4
 
 # corner points of a design without a signoff configuration
-POINTS = {
-    "tt": spice.Corner("tt", "tt", 27.0, 6.6, "typ"),
-    "ss": spice.Corner("ss", "ss", 70.0, 6.27, "wcs"),
-    "ff": spice.Corner("ff", "ff", 0.0, 6.93, "bcs"),
-}
+POINTS = spice.POINTS
 DELAY_LINE = re.compile(r"^(\.param\s.*\bdl=)\S+(.*)$", re.MULTILINE)
 
 # cap_cmim at cap_typ, per um2 of plate and per um of edge
@@ -139,12 +135,14 @@ def _check_order(phase, timing):
         raise ValueError(f"phase {phase.name}: edges at {times} ns leave the period")
 
 
+def mim_capacitance(width, length):
+    """cap_cmim at cap_typ in F, plate and edge, for a plate in um."""
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+
+
 def _storage(found, design):
-    total = 0.0
-    for device in found[f"{design}_storage"].devices:
-        width, length = device.sizes["w"], device.sizes["l"]
-        total += MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
-    return total
+    return sum(mim_capacitance(device.sizes["w"], device.sizes["l"])
+               for device in found[f"{design}_storage"].devices)
 
 
 def _wells(devices):

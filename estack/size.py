@@ -13,6 +13,7 @@ import numpy as np
 from scipy.optimize import minimize
 
 from estack import losses
+from estack.devices import fingers as _fingers
 from estack.pulse import MIM_AREA, MIM_EDGE, _check_order, phases
 
 BASE = Path(__file__).resolve().with_name("base.json")
@@ -28,7 +29,6 @@ NAMES = (*SWITCHES, "c1", *TIMES)
 DEVICE_AREA = 8.8
 # share of the footprint that the MIM array and the devices may each fill
 USABLE = 0.8
-FINGER = 5.0
 GRID = 0.5
 
 # Finger widths are whole multiples of this, so that the floorplan's
@@ -78,10 +78,6 @@ def load_base(path=BASE):
     return json.loads(Path(path).read_text())
 
 
-def _fingers(width):
-    return max(1, math.ceil(width / FINGER - 1e-9))
-
-
 def _on_grid(width, fingers=None):
     """A width whose fingers are a whole number of FINGER_GRID, with its finger count.
 
@@ -89,7 +85,11 @@ def _on_grid(width, fingers=None):
     """
     if fingers and abs(width / fingers / FINGER_GRID - round(width / fingers / FINGER_GRID)) < 1e-6:
         return width, fingers
-    fingers = _fingers(width)
+    return _gridded(width, _fingers(width))
+
+
+def _gridded(width, fingers):
+    """The width nearest to width as that many fingers, each a whole number of FINGER_GRID wide."""
     finger = max(FINGER_GRID, round(width / fingers / FINGER_GRID) * FINGER_GRID)
     return round(finger * fingers, 4), fingers
 
@@ -205,8 +205,12 @@ class Problem:
         self.match_reference(cells, timing)
         return cells, timing
 
-    def match_reference(self, cells, timing, rounds=3):
-        """Size the reference's stack so that its tt edges equal the unit's."""
+    def match_reference(self, cells, timing):
+        """Size the reference's stack so that its tt edges equal the unit's.
+
+        Each pair's own drains are in its fit, so the load it sees is Cp and the
+        drain of the other pair's device on out.
+        """
         point = self.points["tt"]
         core = losses.Core(cells, self.name, point)
         own = losses.unit(core, timing, self.cp)
@@ -216,16 +220,14 @@ class Problem:
             edge = own["rise_s"] if path == "classd_pull_up" else own["fall_s"]
             ratio = base[second]["w"] / base[first]["w"]
             fit = point.paths[path]
-            for _ in range(rounds):
-                load = self.cp + core.drain("classd_stack", "MN2" if second == "MP2" else "MP2")
-                resistance_um = fit["r_first"] + fit["r_second"] / ratio
-                width = resistance_um * load * math.log(9) / edge
-                width = max(SMALLEST, width)
-                for device, value in ((first, width), (second, width * ratio)):
-                    if self.rounded:
-                        reference[device]["w"], reference[device]["ng"] = _on_grid(_rounded(value))
-                    else:
-                        reference[device]["w"], reference[device]["ng"] = value, _fingers(value)
+            load = self.cp + core.drain("classd_stack", "MN2" if second == "MP2" else "MP2")
+            resistance_um = fit["r_first"] + fit["r_second"] / ratio
+            width = max(SMALLEST, resistance_um * load * math.log(9) / edge)
+            for device, value in ((first, width), (second, width * ratio)):
+                if self.rounded:
+                    reference[device]["w"], reference[device]["ng"] = _on_grid(_rounded(value))
+                else:
+                    reference[device]["w"], reference[device]["ng"] = value, _fingers(value)
 
     def evaluate(self, values):
         """Predicted figures at every point, built from the values."""
@@ -233,9 +235,6 @@ class Problem:
         cells, timing = self.build(values)
         return cells, timing, {name: losses.predict(cells, self.name, timing, self.cp, point)
                                for name, point in self.points.items()}
-
-    def areas(self, cells):
-        return areas(cells, self.name)
 
     def margins(self, values):
         """Every constraint as a margin that must be at least 0, by name."""
@@ -400,8 +399,7 @@ def drawable_fingers(devices):
     width, count = mn2["w"], mn2["ng"]
     refusal = None
     for fingers in range(count, 0, -1):
-        finger = max(FINGER_GRID, round(width / fingers / FINGER_GRID) * FINGER_GRID)
-        mn2["w"], mn2["ng"] = round(finger * fingers, 4), fingers
+        mn2["w"], mn2["ng"] = _gridded(width, fingers)
         try:
             stack.draw(devices)
             return None
@@ -446,7 +444,7 @@ def sweep(problem, values, factors=(0.4, 0.6, 0.8, 1.0, 1.25, 1.6, 2.0)):
         except losses.ModelError as error:
             rows.append((factor, trial["c1"], None, str(error)))
             continue
-        mim, _ = problem.areas(cells)
+        mim, _ = areas(cells, problem.name)
         rows.append((factor, trial["c1"], predicted, mim))
     return rows
 

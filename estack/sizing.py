@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from estack.sizes import read_json
+from estack.spice import POINTS as CORNER_POINTS
 
 MIN_LENGTH = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
 MODELS = (*MIN_LENGTH, "cap_cmim")
@@ -13,7 +14,7 @@ TIMING = ("period", "edge", "share_up", "share_down", "dead", "kx_after_mp1", "k
           "reference_keeper_after", "sink_pulse")
 TOP_KEYS = ("written_by", "design", "units", "timing", "initial", "predicted", "cells")
 OPTIONAL = ("predicted",)
-POINTS = ("tt", "ss", "ff")
+POINTS = tuple(CORNER_POINTS)
 FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
 
 

@@ -47,6 +47,13 @@ class Corner:
 
 TT = Corner("tt")
 
+# the specification's corners, each at its own temperature and supply
+POINTS = {
+    "tt": Corner("tt", "tt", 27.0, 6.6, "typ"),
+    "ss": Corner("ss", "ss", 70.0, 6.27, "wcs"),
+    "ff": Corner("ff", "ff", 0.0, 6.93, "bcs"),
+}
+
 
 @dataclass
 class Job:

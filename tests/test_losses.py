@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from estack import derive, losses
+from estack import derive, losses, pulse
 from estack.design import load_design
 from estack.size import load_base, scaled_base
 from estack.spice import Job, run
@@ -97,10 +97,10 @@ def test_wide_switches_reach_the_derived_levels(c1):
         for name in ("CM", "CN"):
             if name in cells[cell]:
                 cells[cell][name] = {"model": "cap_cmim", "w": 0.01, "l": 0.01}
-    side = math.sqrt(c1 / 2 / losses.MIM_AREA)
+    side = math.sqrt(c1 / 2 / pulse.MIM_AREA)
     cells["powering8m_storage"] = {f"C{k}": {"model": "cap_cmim", "w": side, "l": side}
                                    for k in (1, 2)}
-    c1 = 2 * (losses.MIM_AREA * side * side + losses.MIM_EDGE * 4 * side)
+    c1 = 2 * (pulse.MIM_AREA * side * side + pulse.MIM_EDGE * 4 * side)
     timing = dict(load_base()["timing"])
     derived = derive.evaluate(derive.derive(), DESIGN, c1)
 

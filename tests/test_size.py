@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from estack import losses, size
+from estack import losses, pulse, size
 from estack.design import load_design
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,7 +174,7 @@ def test_storage_splits_into_equal_devices():
     for c1 in (3.0, 12.5):
         cells, _ = problem.build(dict(problem.start, c1=c1))
         storage = cells["powering8m_storage"]
-        total = sum(losses.MIM_AREA * d["w"] * d["l"] + losses.MIM_EDGE * 2 * (d["w"] + d["l"])
+        total = sum(pulse.MIM_AREA * d["w"] * d["l"] + pulse.MIM_EDGE * 2 * (d["w"] + d["l"])
                     for d in storage.values())
         print(f"C1 {c1} pF: {len(storage)} devices, {total * 1e12:.4f} pF")
         assert len(storage) == 4

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from estack.spice import Corner, Job, run_all  # noqa: E402
 
-DECK = Path(__file__).with_name("delay_chain.sp")
+DECK = ROOT / "estack" / "decks" / "devices" / "delay_chain.sp"
 RUNS = ROOT / "build" / "side" / "delay_chain"
 FIGURES = ("stage_ps", "rise_stage_ps", "fall_stage_ps", "vddm_v")
 

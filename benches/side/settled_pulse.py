@@ -9,18 +9,12 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from estack import pulse, schematics, spice  # noqa: E402
+from estack.devices import load_devices  # noqa: E402
 from estack.design import load_design  # noqa: E402
 from estack.sizing import load_sizing  # noqa: E402
 
 RUNS = ROOT / "build" / "side" / "settled_pulse"
 FIGURES = ("power_ratio", "rise_ns", "fall_ns", "settle_pct", "v1_v", "vddh_net_pc")
-
-# the corners' own points, with the delay line's ratio on the phase offsets
-POINTS = {
-    "tt": (spice.Corner("tt", "tt", 27.0, 6.6, "typ"), 1.0),
-    "ss": (spice.Corner("ss", "ss", 70.0, 6.27, "wcs"), 1.2911),
-    "ff": (spice.Corner("ff", "ff", 0.0, 6.93, "bcs"), 0.8157),
-}
 
 
 def main():
@@ -38,9 +32,11 @@ def main():
     netlists = [ROOT / "build" / "netlist" / f"{args.design}.spice",
                 ROOT / "build" / "netlist" / f"{args.design}_classd.spice"]
 
+    # each point as the specification gives it, the phase offsets scaled by the delay line
     jobs = []
+    delays = load_devices(ROOT / "designs" / args.design / "devices.json", args.design)["delay_line"]
     for name in args.points.split(","):
-        corner, delay = POINTS[name]
+        corner, delay = spice.POINTS[name], delays[name]
         job = pulse.job(f"{args.design}_{name}", deck, netlists, corner, delay)
         job.steps = 100_000 * args.periods
         job.expect = FIGURES

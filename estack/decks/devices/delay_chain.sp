@@ -68,6 +68,13 @@ let half_v = v(vddm)[0] / 2
 meas tran up_s trig v(n2) val=half_v rise=1 targ v(n8) val=half_v rise=1
 meas tran down_s trig v(n2) val=half_v fall=1 targ v(n8) val=half_v fall=1
 let stage_ps = (up_s + down_s) / 12 * 1e12
-print stage_ps
+
+* one stage's rising and falling output, for the side runs
+meas tran rise_stage_s trig v(n4) val=half_v fall=1 targ v(n5) val=half_v rise=1
+meas tran fall_stage_s trig v(n4) val=half_v rise=1 targ v(n5) val=half_v fall=1
+let rise_stage_ps = rise_stage_s * 1e12
+let fall_stage_ps = fall_stage_s * 1e12
+let vddm_v = v(vddm)[0]
+print stage_ps rise_stage_ps fall_stage_ps vddm_v
 .endc
 .end

@@ -107,3 +107,30 @@ meas tran [[ name ]]_first_v find v([[ node ]]) at=[[ first ]]
 meas tran [[ name ]]_second_v find v([[ node ]]) at=[[ second ]]
 let [[ name ]]_pct = 100 * ([[ c1 ]]) * abs([[ name ]]_second_v - [[ name ]]_first_v) / (([[ delivered_pc ]]) * 1e-12)
 [% endmacro %]
+
+[# Read dl back from a source of its own, because signoff sets it with a .param line after the
+   deck and the phase sources are checked only over the given range. Allow 1e-9 at either end,
+   because the node reads dl one rounding step off. #]
+[% macro delay_line_source(node) %]
+vdl [[ node ]] 0 {dl}
+[% endmacro %]
+
+[% macro delay_line_check(node, low, high) %]
+let dl_v = v([[ node ]])[0]
+if dl_v < [[ low ]] - 1e-9 | dl_v > [[ high ]] + 1e-9
+  echo "Error: dl = $&dl_v is outside [[ low ]] to [[ high ]], the range the phase sources are checked for"
+end
+[% endmacro %]
+
+[# Take a node at the first crossing of a source in a window. Start the instant at -1 and report
+   a missing crossing as an error line, because a failed meas leaves its name at an older value. #]
+[% macro at_crossing(name, node, source, level, edge, start, stop) %]
+let [[ name ]]_level = [[ level ]]
+let [[ name ]]_at_s = -1
+meas tran [[ name ]]_at_s when v([[ source ]])=[[ name ]]_level [[ edge ]]=1 from=[[ start ]] to=[[ stop ]]
+if [[ name ]]_at_s < 0
+  echo "Error: [[ source ]] does not [[ edge ]] through $&[[ name ]]_level V from [[ start ]] s to [[ stop ]] s, so [[ name ]] has no instant"
+else
+  meas tran [[ name ]] find v([[ node ]]) at=[[ name ]]_at_s
+end
+[% endmacro %]

@@ -315,6 +315,9 @@ def main(argv=None):
     sizing.add_argument("--seed", type=int, default=8, help="seed of the optimiser's starts (8)")
     sizing.add_argument("--starts", type=int, default=6, help="optimiser starts (6)")
     sizing.add_argument("--workers", type=int, help="ngspice runs side by side when characterising")
+    sizing.add_argument("--keep", action="store_true",
+                        help="keep the switch widths and C1 of the design's sizing.json, optimise "
+                             "only the share, dead and sink times, and rebuild every other device")
     sizing.set_defaults(run=size)
 
     for name, what in PLANNED.items():

@@ -21,8 +21,8 @@ SHIFTER_EDGES = {"unit": 32, "reference": 8}
 # devices whose widths follow the switch that they drive
 DRIVERS = {
     "stack_drive": {"PP": "MP1", "PN": "MP1", "NP": "MN1", "NN": "MN1"},
-    "level3_na": {name: "NA" for name in ("PH", "KH", "QH", "PC", "NC", "NL", "KL")},
-    "level3_pb": {name: "PB" for name in ("PH", "KH", "QH", "PC", "NC", "NL", "KL")},
+    "level3_na": {name: "NA" for name in ("PH", "KH", "PS", "QH", "PC", "NC", "NL", "KL")},
+    "level3_pb": {name: "PB" for name in ("PH", "KH", "PS", "QH", "PC", "NC", "NL", "KL")},
     "share_drive": {"BP": "NB", "BN": "NB", "BC": "NB", "BS": "NB",
                     "AP": "PA", "AN": "PA", "AC": "PA", "AS": "PA"},
 }
@@ -162,11 +162,9 @@ def unit(core, timing, cp):
 
     # node capacitances
     c_out = (cp + core.drain("stack", "MP2") + core.drain("stack", "MN2")
-             + core.drain("share_down", "NA") + core.drain("share_up", "PB")
-             + core.drain("stack", "MB2"))
+             + core.drain("share_down", "NA") + core.drain("share_up", "PB"))
     c_y = core.drain("stack", "MP1") + core.drain("stack", "MP2") + core.drain("stack", "KY")
-    c_x = (core.drain("stack", "MN2") + core.drain("stack", "MN1") + core.drain("stack", "KX")
-           + core.drain("stack", "MB1"))
+    c_x = core.drain("stack", "MN2") + core.drain("stack", "MN1") + core.drain("stack", "KX")
     c_m = (core.capacitor("share_down", "CM") + core.drain("share_down", "NA")
            + core.drain("share_down", "NB") + core.drain("share_down", "KM"))
     c_n = (core.capacitor("share_up", "CN") + core.drain("share_up", "PB")
@@ -234,12 +232,14 @@ def unit(core, timing, cp):
     # three-level drivers: gate, h (VDDM..VDDH), l (0..VDDM), control nodes
     for cell, switch, km_or_kn, switch_cell in (("level3_na", "NA", "KM", "share_down"),
                                                 ("level3_pb", "PB", "KN", "share_up")):
-        gate = core.gate(switch_cell, switch) + driven(cell, ("PC", "NC"))
-        h = driven(cell, ("PH", "KH", "QH", "PC"))
+        gate = (core.gate(switch_cell, switch) + core.gate(cell, "QH") + core.gate(cell, "KL")
+                + driven(cell, ("PC", "NC")))
+        h = driven(cell, ("PH", "KH", "PS", "QH", "PC"))
         l_node = driven(cell, ("NC", "NL", "KL"))
-        control_high = core.gate(cell, "PH") + core.gate(cell, "KH") + driven(cell, ("HP", "HN"))
+        control_high = (core.gate(cell, "PH") + core.gate(cell, "PS") + core.gate(cell, "KH")
+                        + driven(cell, ("HP", "HN", "KHP", "KHN")))
         control_mid = core.gate(cell, "PC") + driven(cell, ("CP", "CN"))
-        control_low = core.gate(cell, "NL") + core.gate(cell, "KL") + driven(cell, ("LP", "LN"))
+        control_low = core.gate(cell, "NL") + driven(cell, ("LP", "LN"))
         if switch == "NA":
             control_high += core.gate(switch_cell, km_or_kn)
         else:
@@ -341,7 +341,7 @@ def stack_release(core, timing, cp):
     point = core.point
     width = core.width
     resistance = core.pair("classd_pull_down", width("stack", "MN1"), width("stack", "MN2"))
-    load = cp + core.drain("stack", "MP2") + core.drain("stack", "MB2")
+    load = cp + core.drain("stack", "MP2")
     level = point.vddm + THRESHOLD_P
     return timing["edge"] * 1e-9 / 2 + resistance * load * math.log(point.vdd / level)
 

@@ -15,6 +15,13 @@ PERIODS = 4
 POINTS = spice.POINTS
 DELAY_LINE = re.compile(r"^(\.param\s.*\bdl=)\S+(.*)$", re.MULTILINE)
 
+# delay-line scale, slowest and fastest the phase sources must hold for
+DL_RANGE = (0.8, 1.4)
+
+# Allow this much rounding in ns on an event time, so that a pulse of exactly one edge is still
+# refused and an edge that ends exactly on the period is still kept.
+ROUNDING = 1e-6
+
 # cap_cmim at cap_typ, per um2 of plate and per um of edge
 MIM_AREA = 1.5e-15
 MIM_EDGE = 40e-18
@@ -64,7 +71,7 @@ def phases(timing):
     table = [
         # stack switches and keepers
         pulse("p_in", "vm", "vh", ("rise", mp1_on), ("fall", 0.0)),
-        Phase("n_in", "0", "vm", True, (Event("fall", mn1_on, False), Event("next", -0.5, True))),
+        Phase("n_in", "0", "vm", True, (Event("fall", mn1_on, False), Event("next", -0.7, True))),
         pulse("kx_in", "0", "vm", ("rise", mp1_on + timing["kx_after_mp1"]), ("fall", kx_off)),
         pulse("ky_in", "vm", "vh", ("rise", ky_off), ("fall", mn1_on + timing["ky_after_mn1"])),
 
@@ -75,18 +82,22 @@ def phases(timing):
         pulse("pas_in", "0", "vm", ("rise", 0.0), ("rise", edge + sink)),
 
         # three-level driver of NA, KM on its upper control
+        # From VDDH, PS carries h and the gate to VDDM plus a threshold, PC's gate drops to VDDL
+        # only then, and KH takes h the rest of the way after that, so h never leads the gate.
         pulse("na_sh_in", "vm", "vh", ("fall", 0.0), ("fall", share_down)),
+        pulse("na_kh_in", "vm", "vh", ("fall", -0.7), ("fall", share_down + 0.8)),
         Phase("na_spc_in", "vl", "vm", False, (
-            Event("rise", share_up + 0.3, True), Event("fall", -dead, False),
-            Event("fall", share_down + edge, True), Event("fall", share_down + 2 * edge + 0.1, False))),
-        pulse("na_sl_in", "0", "vm", ("rise", share_up + 0.3), ("fall", mn1_on + 0.3)),
+            Event("rise", share_up + 0.3, True), Event("fall", -0.4, False),
+            Event("fall", share_down + 0.55, True), Event("fall", share_down + 1.2, False))),
+        pulse("na_sl_in", "0", "vm", ("rise", share_up + 0.5), ("fall", mn1_on + 0.6)),
 
         # three-level driver of PB, KN on its lower control
-        pulse("pb_sh_in", "vm", "vh", ("rise", share_up + 0.9), ("fall", share_down + edge)),
+        pulse("pb_sh_in", "vm", "vh", ("rise", share_up + 1.0), ("fall", share_down + edge)),
+        pulse("pb_kh_in", "vm", "vh", ("rise", share_up + 0.78), ("fall", share_down + edge + 0.7)),
         Phase("pb_spc_in", "vl", "vm", False, (
-            Event("rise", share_up, True), Event("rise", share_up + edge + 0.2, False),
-            Event("fall", mn1_on + 0.1, True), Event("next", -0.6, False))),
-        Phase("pb_sl_in", "0", "vm", False, (Event("rise", share_up, True), Event("next", -0.6, False))),
+            Event("rise", share_up, True), Event("rise", share_up + 0.9, False),
+            Event("fall", share_down + edge + 0.5, True), Event("next", -0.7, False))),
+        Phase("pb_sl_in", "0", "vm", False, (Event("rise", share_up, True), Event("next", -0.7, False))),
 
         # reference keepers on taps of their own
         pulse("kxr_in", "0", "vm", ("rise", mp1_on + reference), ("fall", kx_off)),
@@ -120,19 +131,59 @@ def pwl(phase, timing, periods=PERIODS):
     return points
 
 
-def _check_order(phase, timing):
-    """Refuse a phase source whose edges overlap or leave the period."""
+def swing_middle(phase):
+    """Middle of a phase source's swing, as an expression on the control block's vh, vm and vl."""
+    return f"({phase.low} + {phase.high}) / 2"
+
+
+def event_times(phase, timing, dl=1.0):
+    """Event times of a phase source in ns from the start of its period, at dl."""
     period = timing["period"]
     half = period / 2 - timing["dead"]
     times = []
     for event in phase.events:
         base, offset = _edge_time(event, period, half)
-        times.append(base + offset)
-    ordered = sorted(times)
-    if ordered != times or any(b - a <= timing["edge"] for a, b in zip(ordered, ordered[1:])):
-        raise ValueError(f"phase {phase.name}: edges at {times} ns overlap or are out of order")
-    if ordered[0] < 0 or ordered[-1] + timing["edge"] > period:
-        raise ValueError(f"phase {phase.name}: edges at {times} ns leave the period")
+        times.append(base + dl * offset)
+    return times
+
+
+def clearance(phase, timing, dl):
+    """Least room in ns at dl between one edge's end and the next edge or either end of the period.
+
+    It is below zero where edges overlap or leave the period.
+    """
+    edge = timing["edge"]
+    times = event_times(phase, timing, dl)
+    gaps = [later - earlier - edge for earlier, later in zip(times, times[1:])]
+    return min([times[0], timing["period"] - times[-1] - edge, *gaps])
+
+
+def order_fault(phase, timing, dl):
+    """Why the edges of a phase source overlap or leave the period at dl, or None."""
+    period = timing["period"]
+    edge = timing["edge"]
+    times = event_times(phase, timing, dl)
+    shown = ", ".join(f"{time:.6g}" for time in times)
+    gaps = [later - earlier for earlier, later in zip(times, times[1:])]
+    if any(gap <= edge + ROUNDING for gap in gaps):
+        return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns overlap or are out of order, "
+                f"the closest two starting {min(gaps):.6g} ns apart with edges of {edge:g} ns")
+    if times[0] < -ROUNDING:
+        return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns leave the period, "
+                f"the first {-times[0]:.6g} ns before its start")
+    if times[-1] + edge > period + ROUNDING:
+        return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns leave the period, "
+                f"the last ending {times[-1] + edge - period:.6g} ns after its end at {period:g} ns")
+    return None
+
+
+def _check_order(phase, timing):
+    """Refuse a phase source whose edges overlap or leave the period anywhere in DL_RANGE."""
+    # Check both ends of the range only, because every event time is linear in dl.
+    for dl in DL_RANGE:
+        fault = order_fault(phase, timing, dl)
+        if fault:
+            raise ValueError(fault)
 
 
 def mim_capacitance(width, length):
@@ -213,6 +264,8 @@ def bench(sizing, found, command, source, cp, periods=PERIODS):
         core_pins=[core_ports[port] for port in found[design].ports],
         classd_pins=[reference_ports[port] for port in found[f"{design}_classd"].ports],
         phases=[(phase, pwl(phase, timing, periods)) for phase in table],
+        middle={phase.name: swing_middle(phase) for phase in table},
+        dl_range=DL_RANGE,
         timing=timing, period=period, periods=periods, cp=cp,
         load=load, load_text=load_text,
         c1=_storage(found, design), initial_s=sizing.initial["s"],
@@ -230,6 +283,10 @@ def job(label, deck, netlists, corner, dl=None):
     """
     title, _, body = deck.partition("\n")
     if dl is not None:
+        low, high = DL_RANGE
+        if not low <= dl <= high:
+            raise spice.SpiceError(f"dl = {dl:g} is outside {low:g} to {high:g}, the range the "
+                                   "bench's phase sources are checked for")
         body, count = DELAY_LINE.subn(rf"\g<1>{dl:.12g}\g<2>", body)
         if count != 1:
             raise spice.SpiceError("the bench has no single .param line that sets dl")

@@ -14,7 +14,7 @@ from scipy.optimize import minimize
 
 from estack import losses
 from estack.devices import fingers as _fingers
-from estack.pulse import MIM_AREA, MIM_EDGE, _check_order, phases
+from estack.pulse import DL_RANGE, MIM_AREA, MIM_EDGE, _check_order, phases
 
 BASE = Path(__file__).resolve().with_name("base.json")
 SEED = 8
@@ -126,10 +126,11 @@ def scaled_base(base, design, cp):
 class Problem:
     """The sizing problem of one design over the characterised points."""
 
-    def __init__(self, design, devices, base=None, rounded=False):
+    def __init__(self, design, devices, base=None, rounded=False, round_times=None):
         self.design = design
         # the optimiser keeps a little margin, so that rounding the widths keeps the limits
         self.slack = 0.0 if rounded else SLACK
+        self.round_times = rounded if round_times is None else round_times
         self.name = design.name
         self.cp = design.cp
         self.points = losses.points(devices)
@@ -200,7 +201,7 @@ class Problem:
         timing = dict(self.base["timing"])
         timing["period"] = round(1e9 / self.design.frequency, 3)
         for key in TIMES:
-            timing[key] = round(values[key], 3) if self.rounded else values[key]
+            timing[key] = round(values[key], 3) if self.round_times else values[key]
 
         self.match_reference(cells, timing)
         return cells, timing
@@ -353,45 +354,53 @@ def search(costs, constraints, first, seed=SEED, starts=STARTS, iterations=200, 
 
 
 def phase_clearance(timing):
-    """Least clearance in ns of the phase table: between two edges of a source, less one
-    edge time, and from the period's ends."""
+    """Least clearance in ns of the phase table at either end of the bench's dl range: between
+    two edges of a source, less one edge time, and from the period's ends."""
     period = timing["period"]
     half = period / 2 - timing["dead"]
     base = {"rise": 0.0, "fall": half, "next": period}
     least = math.inf
-    for phase in phases(timing):
-        times = [base[event.edge] + event.offset for event in phase.events]
-        gaps = [later - earlier - timing["edge"] for earlier, later in zip(times, times[1:])]
-        least = min(least, *gaps, times[0], period - timing["edge"] - times[-1])
+    for dl in DL_RANGE:
+        for phase in phases(timing):
+            times = [base[event.edge] + dl * event.offset for event in phase.events]
+            gaps = [later - earlier - timing["edge"] for earlier, later in zip(times, times[1:])]
+            least = min(least, *gaps, times[0], period - timing["edge"] - times[-1])
     return least
 
 
-def optimise(problem, seed=SEED, starts=STARTS, log=print):
-    """The problem's variables at the smallest worst power ratio."""
+def optimise(problem, seed=SEED, starts=STARTS, log=print, held=None):
+    """The problem's variables at the smallest worst power ratio, those in held kept as given."""
     began = time.monotonic()
+    held = held or {}
+    free = [index for index, name in enumerate(NAMES) if name not in held]
+    fixed = problem.unit({**problem.start, **held})
+
+    def full(unit):
+        whole = np.array(fixed)
+        whole[free] = unit
+        return whole
 
     def costs(unit):
         try:
-            _, _, predicted = problem.evaluate(problem.values(unit))
+            _, _, predicted = problem.evaluate(problem.values(full(unit)))
         except (losses.ModelError, ZeroDivisionError, OverflowError, TypeError):
             return [10.0]
         return [figures["power_ratio_shifters"] for figures in predicted.values()]
 
     def constraints(unit):
-        margins = problem.margins(problem.values(unit))
+        margins = problem.margins(problem.values(full(unit)))
         return [value for key, value in margins.items() if key != "error"]
 
-    first = np.clip(problem.unit(problem.start), 0, 1)
+    first = np.clip(problem.unit(problem.start)[free], 0, 1)
     found = search(costs, constraints, first, seed, starts, log=log)
-    return found, time.monotonic() - began
+    return full(found), time.monotonic() - began
 
 
 def drawable_fingers(devices):
     """Give the output stack finger counts that its floorplan can draw.
 
-    MN2's fingers are made fewer and wider until the bulk switches MB1 and MB2
-    fit beside its gate strip. Returns None once the stack draws, else the
-    floorplan's last refusal.
+    MN2's fingers are made fewer and wider until the floorplan accepts them.
+    Returns None once the stack draws, else the floorplan's last refusal.
     """
     from estack.layout import stack
 
@@ -409,13 +418,44 @@ def drawable_fingers(devices):
     return refusal
 
 
-def size(design, devices, seed=SEED, starts=STARTS, drawn=True, log=print):
-    """Optimise, round and predict one design; a drawn design's output stack must draw."""
-    problem = Problem(design, devices)
-    log(f"estack size: {design.name}: {len(NAMES)} variables, {len(problem.points)} points, "
-        f"seed {seed}, {starts} starts")
-    found, seconds = optimise(problem, seed, starts, log=log)
-    values = problem.values(found)
+def kept_point(path, design):
+    """The switch widths, C1 in pF and the times of an existing sizing.json."""
+    from estack.pulse import mim_capacitance
+    from estack.sizing import SizingError, load_sizing
+
+    sizing = load_sizing(path, design.name)
+    values = {}
+    for switch in SWITCHES:
+        cell = f"{design.name}_{losses.SWITCHES[switch]}"
+        devices = sizing.devices(cell)
+        if switch not in devices:
+            raise SizingError(f"{path}: cells.{cell}.{switch} is missing, so its width can't be kept")
+        values[switch] = devices[switch]["w"]
+    storage = sizing.devices(f"{design.name}_storage")
+    values["c1"] = sum(mim_capacitance(device["w"], device["l"]) for device in storage.values()) * 1e12
+    values.update({key: sizing.timing[key] for key in TIMES})
+    return values
+
+
+def size(design, devices, seed=SEED, starts=STARTS, drawn=True, log=print, kept=None):
+    """Optimise (or take kept values), round and predict one design; a drawn design's output
+    stack must draw."""
+    # A kept point's widths are on their grid already, so its search rounds them as the written
+    # sizing will and keeps no margin for rounding; its times stay continuous for the gradient.
+    problem = Problem(design, devices) if kept is None else Problem(design, devices, rounded=True,
+                                                                    round_times=False)
+    if kept is None:
+        log(f"estack size: {design.name}: {len(NAMES)} variables, {len(problem.points)} points, "
+            f"seed {seed}, {starts} starts")
+        found, seconds = optimise(problem, seed, starts, log=log)
+        values = problem.values(found)
+    else:
+        held = {name: value for name, value in kept.items() if name not in TIMES}
+        problem.start.update(kept)
+        log(f"estack size: {design.name}: switch widths and C1 kept, {len(NAMES) - len(held)} "
+            f"times optimised, {len(problem.points)} points, seed {seed}, {starts} starts")
+        found, seconds = optimise(problem, seed, starts, log=log, held=held)
+        values = {**problem.values(found), **held}
 
     # round, fit MN2's fingers to the floorplan, then predict the point as written
     rounded = Problem(design, devices, problem.base, rounded=True)
@@ -582,9 +622,21 @@ def command(args, root):
         print(f"estack size: {error}", file=sys.stderr)
         return 1
 
+    # keep the optimised point of the design's sizing, if asked, before anything is built
+    folder = root / "designs" / design.name
+    kept = None
+    if args.keep:
+        from estack.sizing import SizingError
+        try:
+            kept = kept_point(folder / "sizing.json", design)
+        except SizingError as error:
+            print(f"estack size: --keep: {error}", file=sys.stderr)
+            return 1
+
     # only a design with a sign-off configuration has its output stack drawn
     drawn = (root / "signoff" / f"{design.name}.toml").is_file()
-    result, values, problem = size(design, data, seed=args.seed, starts=args.starts, drawn=drawn)
+    result, values, problem = size(design, data, seed=args.seed, starts=args.starts, drawn=drawn,
+                                   kept=kept)
     report(design, result, values, problem)
     if not result.feasible:
         broken = [f"{key} {value:+.4f}" for key, value in result.margins.items()
@@ -594,7 +646,8 @@ def command(args, root):
         return 1
 
     # check the new sizing as the schematics will read it before replacing anything
-    text = sizing_text(design, result, f"estack size {args.config}", args.seed)
+    written = f"estack size {args.config}" + (" --keep" if args.keep else "")
+    text = sizing_text(design, result, written, args.seed)
     from estack import schematics
     from estack.sizing import SizingError, load_sizing
     with tempfile.TemporaryDirectory() as scratch:
@@ -610,7 +663,6 @@ def command(args, root):
                   file=sys.stderr)
             return 1
 
-    folder = root / "designs" / design.name
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "sizing.json"
     target.write_text(text)

@@ -10,6 +10,9 @@ from pathlib import Path
 
 import pytest
 
+from estack import pulse, spice
+from estack.sizing import load_sizing
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases" / "benches"
@@ -173,3 +176,89 @@ def test_truncated_stack_deck_is_void(tmp_path, inside_line):
         print(f"  {fault}")
     print(f"  figures still printed: {', '.join(sorted(run.figures)) or 'none'}")
     assert run.void
+
+
+# phase sources of the pulse bench over the dl range
+PHASE_TIMING = {"period": 20.0, "dead": 0.5, "edge": 0.5}
+DESIGNS = ("powering8m", "stim15m")
+
+
+def phase(name, *events, starts_high=False):
+    return pulse.Phase(name, "0", "vm", starts_high, tuple(pulse.Event(*event) for event in events))
+
+
+def test_dl_range_is_0_8_to_1_4():
+    print(f"dl range {pulse.DL_RANGE}")
+    assert pulse.DL_RANGE == (0.8, 1.4)
+
+
+@pytest.mark.parametrize("label, source", [
+    ("wide_pulse", phase("wide", ("rise", 1.0, True), ("rise", 4.0, False))),
+    ("pulse_just_past_the_edge_at_0_8", phase("just_past", ("rise", 1.0, True), ("rise", 1.63, False))),
+    ("ends_on_the_period_at_0_8", phase("on_the_end", ("fall", 1.0, True), ("next", -0.625, False))),
+    ("ends_inside_the_period_at_1_4", phase("late", ("rise", 1.0, True), ("fall", 7.1, False))),
+    ("starts_inside_the_period_at_1_4", phase("early", ("fall", -6.78, True), ("fall", 1.0, False))),
+])
+def test_phase_edges_that_hold_over_the_dl_range_are_kept(label, source):
+    for dl in pulse.DL_RANGE:
+        times = pulse.event_times(source, PHASE_TIMING, dl)
+        print(f"{label} at dl = {dl:g}: edges at {', '.join(f'{time:.4g}' for time in times)} ns, "
+              f"clearance {pulse.clearance(source, PHASE_TIMING, dl):.4g} ns")
+    pulse._check_order(source, PHASE_TIMING)
+
+
+# A pulse of 0.6 dl ns is shorter than its 0.5 ns edge below dl = 0.833, and ngspice then warns
+# of PWL points that do not increase and runs on with the pulse collapsed.
+@pytest.mark.parametrize("label, source, dl, says", [
+    ("pulse_shorter_than_the_edge_at_0_8", phase("short", ("rise", 1.0, True), ("rise", 1.6, False)),
+     0.8, "overlap or are out of order"),
+    ("pulse_exactly_the_edge_at_0_8", phase("exact", ("rise", 1.0, True), ("rise", 1.625, False)),
+     0.8, "overlap or are out of order"),
+    ("ends_past_the_period_at_0_8", phase("past_the_end", ("fall", 1.0, True), ("next", -0.5, False)),
+     0.8, "leave the period"),
+    ("ends_past_the_period_at_1_4", phase("too_late", ("rise", 1.0, True), ("fall", 7.2, False)),
+     1.4, "leave the period"),
+    ("starts_before_the_period_at_1_4", phase("too_early", ("fall", -6.8, True), ("fall", 1.0, False)),
+     1.4, "leave the period"),
+    ("order_turned_at_1_4", phase("turned", ("rise", 3.0, True), ("fall", -4.5, False)),
+     1.4, "overlap or are out of order"),
+])
+def test_phase_edges_that_fail_at_one_end_of_the_dl_range_are_refused(label, source, dl, says):
+    assert pulse.order_fault(source, PHASE_TIMING, 1.0) is None
+    with pytest.raises(ValueError) as error:
+        pulse._check_order(source, PHASE_TIMING)
+    print(f"{label}: {error.value}")
+    times = ", ".join(f"{time:.6g}" for time in pulse.event_times(source, PHASE_TIMING, dl))
+    assert str(error.value).startswith(f"phase {source.name} at dl = {dl:g}: edges at {times} ns {says}")
+
+
+@pytest.mark.parametrize("dl", pulse.DL_RANGE)
+@pytest.mark.parametrize("design", DESIGNS)
+def test_phase_table_of_the_sizing_holds_at_the_ends_of_the_dl_range(design, dl):
+    timing = load_sizing(ROOT / "designs" / design / "sizing.json").timing
+    faults = []
+    for source in pulse.phases(timing):
+        room = pulse.clearance(source, timing, dl)
+        fault = pulse.order_fault(source, timing, dl)
+        print(f"{design} {source.name} at dl = {dl:g}: clearance {room:.4g} ns" + (", refused" if fault else ""))
+        if fault:
+            faults.append(f"{fault} (clearance {room:.4g} ns)")
+    assert not faults, "\n".join(faults)
+
+
+DL_DECK = "pulse stand-in\n.param vh={vdd} dl=1\n.control\n.endc\n.end\n"
+
+
+@pytest.mark.parametrize("dl", [0.8, 0.801, 1.0, 1.291, 1.399, 1.4])
+def test_runner_job_takes_dl_inside_the_range(dl):
+    job = pulse.job("tt", DL_DECK, [], spice.TT, dl=dl)
+    line = next(line for line in job.deck.splitlines() if line.startswith(".param"))
+    print(f"dl = {dl:g}: {line}")
+    assert line == f".param vh={{vdd}} dl={dl:.12g}"
+
+
+@pytest.mark.parametrize("dl", [0.799, 1.401, 0.5, 2.0, math.nan])
+def test_runner_job_refuses_dl_outside_the_range(dl):
+    with pytest.raises(spice.SpiceError, match=f"dl = {dl:g} is outside 0.8 to 1.4") as error:
+        pulse.job("tt", DL_DECK, [], spice.TT, dl=dl)
+    print(f"refused: {error.value}")

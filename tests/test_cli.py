@@ -68,7 +68,8 @@ REFUSED = {
     "negative_width.json": "cells.powering8m_stack.MN1.w = -10.0 is out of range",
     "garbled.json": "not valid JSON",
     "stack_mn2_not_isolated.json": "cells.powering8m_stack.MN2.isolated = false",
-    "stack_without_mb2.json": "cells.powering8m_stack.MB2 is missing",
+    "stack_without_kx.json": "cells.powering8m_stack.KX is missing",
+    "stack_with_mb1.json": "cells.powering8m_stack.MB1 is not drawn",
     "no_stack_cell.json": "cells.powering8m_stack is missing",
 }
 
@@ -90,13 +91,13 @@ def test_draw_with_a_bad_sizing_writes_nothing(tmp_path, case):
 def test_draw_of_a_stack_that_does_not_fit_writes_nothing(tmp_path):
     source = project(tmp_path)
     sizing = json.loads((CASES / "valid.json").read_text())
-    sizing["cells"]["powering8m_stack"]["MB1"]["w"] = 2.5
+    sizing["cells"]["powering8m_stack"]["MN1"].update(w=0.58, ng=2)
     source.write_text(json.dumps(sizing))
     result = estack("draw", "powering8m", cwd=tmp_path)
     print(result.stderr.strip())
     assert result.returncode == 1
     assert result.stderr.startswith(f"estack draw: {source}: cells.powering8m_stack can't be drawn")
-    assert "MB1: w = 2.5 um per finger is too wide" in result.stderr
+    assert "MN1: w = 0.29 um per finger is below the 0.3 um minimum of sg13_hv_nmos" in result.stderr
     assert not (tmp_path / "build").exists()
 
 

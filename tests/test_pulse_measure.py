@@ -169,6 +169,115 @@ def test_settle_against_hand_value(tmp_path, label, node, first, second, hand_pc
     assert figures["settle_pct"] == pytest.approx(hand_pct, rel=0.01)
 
 
+# node at the crossing of a phase source
+CROSSING_TIMING = {"period": 20.0, "dead": 0.5, "edge": 0.5}
+CROSSING_HALF = 9.5
+CROSSING_PHASES = {
+    "p_in": pulse.Phase("p_in", "vm", "vh", False, (
+        pulse.Event("rise", 3.0, True), pulse.Event("fall", 1.0, False))),
+    "kx_in": pulse.Phase("kx_in", "0", "vm", False, (
+        pulse.Event("rise", 4.0, True), pulse.Event("fall", 0.5, False))),
+    "ky_in": pulse.Phase("ky_in", "vm", "vh", False, (
+        pulse.Event("rise", 2.0, True), pulse.Event("fall", 2.0, False))),
+    "twice": pulse.Phase("twice", "vm", "vh", False, (
+        pulse.Event("rise", 2.0, True), pulse.Event("rise", 4.0, False),
+        pulse.Event("fall", 0.0, True), pulse.Event("fall", 2.0, False))),
+}
+
+
+def node_at_crossing(folder, label, dl, source, node, edge, level=None, start="0", stop="20e-9"):
+    phases = [(phase, pulse.pwl(phase, CROSSING_TIMING, periods=1)) for phase in CROSSING_PHASES.values()]
+    if level is None:
+        level = pulse.swing_middle(CROSSING_PHASES[source])
+    deck = pulse.stand_in(CASES / "crossing.sp.j2", phases=phases, source=source, node=node,
+                          level=level, edge=edge, start=start, stop=stop)
+    job = spice.Job(label, deck, params={"dl": dl}, expect=("value_v", "value_v_at_s"))
+    return spice.run(job, folder)
+
+
+def test_crossing_phases_hold_over_the_dl_range():
+    for phase in CROSSING_PHASES.values():
+        pulse._check_order(phase, CROSSING_TIMING)
+
+
+# The edge lasts 0.5 ns at every dl, so each source is at the middle of its swing 0.25 ns into
+# its edge. up reads the instant in ns as volts and down reads 20 V less that.
+@pytest.mark.parametrize("dl", pulse.DL_RANGE)
+@pytest.mark.parametrize("label, source, edge, node, instant_ns", [
+    ("p_in_rising", "p_in", "rise", "up", lambda dl: 3.0 * dl + 0.25),
+    ("kx_in_rising", "kx_in", "rise", "up", lambda dl: 4.0 * dl + 0.25),
+    ("ky_in_falling", "ky_in", "fall", "down", lambda dl: CROSSING_HALF + 2.0 * dl + 0.25),
+    ("first_rise_on_a_rising_node", "twice", "rise", "up", lambda dl: 2.0 * dl + 0.25),
+    ("first_rise_on_a_falling_node", "twice", "rise", "down", lambda dl: 2.0 * dl + 0.25),
+    ("first_fall_on_a_rising_node", "twice", "fall", "up", lambda dl: 4.0 * dl + 0.25),
+    ("first_fall_on_a_falling_node", "twice", "fall", "down", lambda dl: 4.0 * dl + 0.25),
+])
+def test_node_at_crossing_against_hand_value(tmp_path, dl, label, source, edge, node, instant_ns):
+    figures = node_at_crossing(tmp_path, label, dl, source, node, edge).figures
+    hand_ns = instant_ns(dl)
+    hand_v = hand_ns if node == "up" else 20.0 - hand_ns
+    print(f"{label} at dl = {dl:g}: {source} {edge}s through the middle at "
+          f"{figures['value_v_at_s'] * 1e9:.4f} ns against {hand_ns:.4f} ns, {node} "
+          f"{figures['value_v']:.4f} V against {hand_v:.4f} V by hand")
+    assert figures["value_v_at_s"] == pytest.approx(hand_ns * 1e-9, abs=1e-12)
+    assert figures["value_v"] == pytest.approx(hand_v, abs=1e-3)
+
+
+def test_window_start_skips_an_earlier_crossing(tmp_path):
+    figures = node_at_crossing(tmp_path, "second_rise", 1.0, "twice", "up", "rise", start="5e-9").figures
+    print(f"twice rises through the middle after 5 ns at {figures['value_v_at_s'] * 1e9:.4f} ns, "
+          f"up {figures['value_v']:.4f} V")
+
+    # the second pulse starts on the falling edge of the period, which dl does not move
+    assert figures["value_v_at_s"] == pytest.approx((CROSSING_HALF + 0.25) * 1e-9, abs=1e-12)
+    assert figures["value_v"] == pytest.approx(CROSSING_HALF + 0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("dl", pulse.DL_RANGE)
+@pytest.mark.parametrize("label, source, edge, level, start, says", [
+    ("held_source", "flat", "rise", "(vm + vh) / 2", "0", "flat does not rise through 3"),
+    ("level_past_the_swing", "kx_in", "rise", "(vm + vh) / 2", "0", "kx_in does not rise through 3"),
+    ("crossing_before_the_window", "p_in", "rise", None, "5e-9", "p_in does not rise through 3"),
+    ("missing_source", "nosuch", "fall", "(vm + vh) / 2", "0", "nosuch does not fall through 3"),
+])
+def test_missing_crossing_fails(tmp_path, dl, label, source, edge, level, start, says):
+    print(f"{source} with no {edge} in the window at dl = {dl:g}, {label}")
+    with pytest.raises(spice.SpiceError) as error:
+        node_at_crossing(tmp_path, label, dl, source, "up", edge, level=level, start=start)
+    log = (tmp_path / label / "run.log").read_text()
+    reported = next((line for line in log.splitlines() if line.startswith("Error: " + source)), None)
+    print(f"refused: {error.value}")
+    print(f"deck: {reported}")
+    assert reported and says in reported
+    assert "value_v = " not in log
+
+
+def test_node_missing_at_the_crossing_fails(tmp_path):
+    with pytest.raises(spice.SpiceError) as error:
+        node_at_crossing(tmp_path, "missing_node", 1.0, "p_in", "nosuch", "rise")
+    print(f"refused: {error.value}")
+
+
+# dl read back by the deck
+@pytest.mark.parametrize("dl, inside", [
+    (0.8, True), (0.801, True), (0.799, False),
+    (1.4, True), (1.399, True), (1.401, False),
+    (1.291, True), (1.0, True),
+])
+def test_deck_checks_dl_at_run_time(tmp_path, dl, inside):
+    low, high = (f"{end:g}" for end in pulse.DL_RANGE)
+    label = f"dl_{dl:g}"
+    print(f"dl = {dl:g} set after the deck, range {low} to {high}")
+    if inside:
+        result = run_case(tmp_path, "delay_line.sp.j2", label, ("dl_v",), dl=dl, low=low, high=high)
+        print(f"read back as {result.figures['dl_v']:.9g}")
+        assert result.figures["dl_v"] == pytest.approx(dl, rel=1e-9)
+        return
+    with pytest.raises(spice.SpiceError, match=rf"Error: dl = {dl:g} is outside {low} to {high}") as error:
+        run_case(tmp_path, "delay_line.sp.j2", label, ("dl_v",), dl=dl, low=low, high=high)
+    print(f"refused: {error.value}")
+
+
 # well forward bias
 WELL_NMOS = nmos("xunit.xn1", d="nd", s="ns", b="pw")
 WELL_NMOS_SOURCE = nmos("xunit.xn2", d="ns", s="nt", b="pw")
@@ -349,6 +458,13 @@ def test_settle_against_a_rail_that_delivers_nothing_fails(tmp_path):
 
 
 # the real bench
+CROSSING_FIGURES = [
+    ("v2_v", "out_u", "p_in", "rise"),
+    ("kx_out_v", "out_u", "kx_in", "rise"),
+    ("ky_out_v", "out_u", "ky_in", "fall"),
+    ("ref_kx_out_v", "out_r", "kxr_in", "rise"),
+    ("ref_ky_out_v", "out_r", "kyr_in", "fall"),
+]
 TIME_TERM = re.compile(r"([+-]?)(dl\*)?(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(n?)")
 DEVICE_BLOCK = re.compile(
     r"let dev_gs = vecmax\(abs\(v\((?P<g>\S+)\) - v\((?P<s>\S+)\)\)\)\n"
@@ -423,15 +539,33 @@ def test_real_bench_covers_every_device_well_and_phase():
         if prefix == "":
             assert sorted(printed) == sorted(names)
 
-    # every phase source's PWL times increase
+    # every phase source's PWL times increase at the deck's dl and at both ends of the range
     dl = float(re.search(r"^\.param .*\bdl=(\S+)", text, re.MULTILINE).group(1))
     sources = re.findall(r"^v(\w+) \1 0 pwl\(\n((?:\+ \{.*\} \{.*\}\n)+)\+ \)", text, re.MULTILINE)
-    print(f"{len(sources)} phase sources at dl = {dl:g}")
     assert [name for name, _ in sources] == [phase.name for phase in pulse.phases(sizing.timing)]
-    for name, points in sources:
-        times = [pwl_seconds(line.split("}")[0].removeprefix("+ {"), dl) for line in points.splitlines()]
-        steps = [later - earlier for earlier, later in zip(times, times[1:])]
-        assert min(steps) > 0, f"phase {name}: PWL times {times} do not increase"
+    for scale in (dl, *pulse.DL_RANGE):
+        print(f"{len(sources)} phase sources at dl = {scale:g}")
+        for name, points in sources:
+            times = [pwl_seconds(line.split("}")[0].removeprefix("+ {"), scale) for line in points.splitlines()]
+            steps = [later - earlier for earlier, later in zip(times, times[1:])]
+            assert min(steps) > 0, f"phase {name} at dl = {scale:g}: PWL times {times} do not increase"
+
+    # dl read back and checked against the range
+    low, high = (f"{end:g}" for end in pulse.DL_RANGE)
+    assert "vdl delay_line 0 {dl}\n" in text
+    assert f"if dl_v < {low} - 1e-9 | dl_v > {high} + 1e-9\n" in text
+
+    # MP1 and keeper figures taken where their sources cross the middle of the swing
+    table = {phase.name: phase for phase in pulse.phases(sizing.timing)}
+    saved = next(line for line in text.splitlines() if line.startswith("save delay_line")).split()[1:]
+    for name, node, source, edge in CROSSING_FIGURES:
+        print(f"{name}: {node} where {source} {edge}s through {pulse.swing_middle(table[source])}")
+        assert source in saved
+        assert f"let {name}_level = {pulse.swing_middle(table[source])}\n" in text
+        assert re.search(rf"^meas tran {name}_at_s when v\({source}\)={name}_level {edge}=1 from=\S+ "
+                         rf"to=\S+$", text, re.MULTILINE)
+        assert f"  meas tran {name} find v({node}) at={name}_at_s\n" in text
+        assert len(re.findall(rf"^\s*meas tran {name} ", text, re.MULTILINE)) == 1
 
 
 # one device's bulk against its own diffusions

@@ -142,8 +142,9 @@ def test_sizing_that_does_not_fit_the_blocks_is_refused(tmp_path, change, says):
     assert says in str(error.value)
 
 
+# PA's source is a pulse of share_up times dl, which must outlast its 0.5 ns edge down to dl = 0.8
 def test_phase_edges_that_overlap_are_refused(sizing, found):
-    timing = dict(sizing.timing, share_up=0.5)
+    timing = dict(sizing.timing, share_up=0.625)
     short = dataclasses.replace(sizing, timing=timing)
     with pytest.raises(ValueError) as error:
         pulse.bench(short, found, COMMAND, SOURCE, CP)
@@ -152,7 +153,7 @@ def test_phase_edges_that_overlap_are_refused(sizing, found):
 
 
 def test_phase_edges_just_apart_are_kept(sizing, found):
-    timing = dict(sizing.timing, share_up=0.51)
+    timing = dict(sizing.timing, share_up=0.63)
     kept = dataclasses.replace(sizing, timing=timing)
     assert "vpa_in" in pulse.bench(kept, found, COMMAND, SOURCE, CP)
 

@@ -215,3 +215,85 @@ def test_power_target_line():
         line = next(line for line in lines if line.startswith("power ratio target"))
         print(line)
         assert line.endswith(says)
+
+
+def _write_sizing(folder, edit=None):
+    """A copy of the powering8m sizing, edited in place, in folder."""
+    data = json.loads((ROOT / "designs" / "powering8m" / "sizing.json").read_text())
+    if edit:
+        edit(data)
+    path = Path(folder) / "sizing.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+# a kept point holds the switches and C1 of the sizing it reads
+def test_kept_point_reads_the_switches_c1_and_times(tmp_path):
+    path = _write_sizing(tmp_path)
+    kept = size.kept_point(path, DESIGN)
+    sizing = json.loads(path.read_text())
+    storage = sizing["cells"]["powering8m_storage"].values()
+    c1 = sum(pulse.mim_capacitance(d["w"], d["l"]) for d in storage) * 1e12
+    print(f"kept: PB {kept['PB']} um, C1 {kept['c1']:.4f} pF, share-up {kept['share_up']} ns")
+    assert kept["PB"] == sizing["cells"]["powering8m_share_up"]["PB"]["w"]
+    assert kept["MN2"] == sizing["cells"]["powering8m_stack"]["MN2"]["w"]
+    assert kept["c1"] == pytest.approx(c1)
+    assert kept["sink_pulse"] == sizing["timing"]["sink_pulse"]
+    assert set(kept) == set(size.NAMES)
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda data: data["cells"]["powering8m_share_up"].pop("PB"),
+     "cells.powering8m_share_up.PB is missing, so its width can't be kept"),
+    (lambda data: data["cells"].pop("powering8m_storage"), "cells.powering8m_storage is missing"),
+    (lambda data: data["timing"].pop("sink_pulse"), "timing.sink_pulse is missing"),
+])
+def test_kept_point_refuses_a_sizing_without_a_variable(tmp_path, edit, says):
+    from estack.sizing import SizingError
+
+    path = _write_sizing(tmp_path, edit)
+    with pytest.raises(SizingError) as error:
+        size.kept_point(path, DESIGN)
+    print(error.value)
+    assert str(path) in str(error.value) and says in str(error.value)
+
+
+def test_kept_point_refuses_a_garbled_sizing(tmp_path):
+    from estack.sizing import SizingError
+
+    path = tmp_path / "sizing.json"
+    path.write_text('{"written_by": "tests", "design": ')
+    with pytest.raises(SizingError) as error:
+        size.kept_point(path, DESIGN)
+    print(error.value)
+    assert str(path) in str(error.value)
+
+
+# a kept search moves only the times, and every switch and C1 comes back as it went in
+def test_kept_search_holds_the_switches(tmp_path):
+    kept = size.kept_point(_write_sizing(tmp_path), DESIGN)
+    result, values, _ = size.size(DESIGN, DEVICES, starts=1, log=_quiet, drawn=False, kept=kept)
+    for name in (*size.SWITCHES, "c1"):
+        assert values[name] == pytest.approx(kept[name]), name
+    cells = result.cells
+    print(f"kept PB {kept['PB']} um, written {cells['powering8m_share_up']['PB']['w']} um; "
+          f"share-up {kept['share_up']} ns to {result.timing['share_up']} ns")
+    assert cells["powering8m_share_up"]["PB"]["w"] == kept["PB"]
+    assert cells["powering8m_stack"]["MP1"]["w"] == kept["MP1"]
+
+
+def test_keep_without_a_sizing_writes_nothing(tmp_path, capsys):
+    from estack import cli
+
+    root = tmp_path / "project"
+    (root / "designs").mkdir(parents=True)
+    shutil.copy(ROOT / "designs" / "powering8m.toml", root / "designs" / "powering8m.toml")
+    (root / "designs" / "powering8m").mkdir()
+    shutil.copy(ROOT / "designs" / "powering8m" / "devices.json", root / "designs" / "powering8m")
+    args = argparse.Namespace(config=str(root / "designs" / "powering8m.toml"), seed=8, starts=1,
+                              workers=1, keep=True)
+    status = size.command(args, root)
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert status == 1 and "--keep:" in error and "sizing.json" in error
+    assert not (root / "designs" / "powering8m" / "sizing.json").exists()

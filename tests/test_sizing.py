@@ -29,7 +29,7 @@ def test_valid_file_loads_at_the_limits():
     devices = sizing.devices("powering8m_stack")
     assert devices["MP1"] == {"model": "sg13_hv_pmos", "w": 20.0, "l": 0.5, "ng": 4, "isolated": False}
     assert devices["MN2"] == {"model": "sg13_hv_nmos", "w": 16.0, "l": 0.6, "ng": 4, "isolated": True}
-    assert devices["MB1"]["w"] == 1.0
+    assert devices["KY"] == {"model": "sg13_hv_nmos", "w": 2.0, "l": 0.6, "ng": 1, "isolated": True}
     assert sizing.devices("powering8m_storage") == {"C1": {"model": "cap_cmim", "w": 7.0, "l": 7.0}}
     assert sizing.predicted == {}
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from estack.layout import layers, primitives, stack
+from estack.layout import layers, primitives, rings, stack
 from estack.sizing import SizingError, load_sizing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -117,11 +117,10 @@ def test_ten_ports_are_labelled(cell):
     assert sorted(found) == sorted(stack.PORTS)
 
 
-def test_well_label_is_no_port(cell):
+def test_no_net_label_besides_the_ports(cell):
     texts = {metal: [text.string for text in labels(cell, layer)] for metal, layer in layers.TEXT.items()}
     print(f"net labels: {texts}")
-    assert texts["Metal1"] == ["bw"]
-    assert "bw" not in stack.PORTS
+    assert not any(texts.values())
 
 
 def test_metal5_and_above_stay_free(cell):
@@ -130,40 +129,106 @@ def test_metal5_and_above_stay_free(cell):
         assert merged(cell, layer).is_empty()
 
 
-# bulk switch widths
-def with_switches(devices, width):
+# cascode well on x
+def drawn_stack(devices):
+    """The stack left where it was drawn, so that its rings and devices keep their coordinates."""
+    drawing = stack.Stack(devices)
+    drawing.draw_devices()
+    drawing.route()
+    drawing.label()
+    return drawing
+
+
+def extract(drawing):
+    """Nets of the drawn stack through diffusion, poly and Metal1 to Metal4, named by the pins."""
+    layout = drawing.layout
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, drawing.cell, []))
+
+    def layer(spec, name):
+        return l2n.make_polygon_layer(layout.layer(*spec), name)
+
+    # conductors and cuts
+    poly = layer(layers.GATPOLY, "poly")
+    diffusion = layer(layers.ACTIV, "activ") - poly
+    l2n.register(diffusion, "diffusion")
+    contact = layer(layers.CONT, "contact")
+    metals = [layer(DRAWN[metal], metal) for metal in primitives.METALS]
+    cuts = [layer(spec, name) for spec, name in ((layers.VIA1, "Via1"), (layers.VIA2, "Via2"), (layers.VIA3, "Via3"))]
+
+    # connect each level to the next
+    for region in (diffusion, poly, contact, *metals, *cuts):
+        l2n.connect(region)
+    l2n.connect(diffusion, contact)
+    l2n.connect(poly, contact)
+    l2n.connect(contact, metals[0])
+    for lower, cut, upper in zip(metals, cuts, metals[1:]):
+        l2n.connect(lower, cut)
+        l2n.connect(cut, upper)
+
+    # name nets by their pins
+    for metal, region in zip(primitives.METALS, metals):
+        l2n.connect(region, l2n.make_text_layer(layout.layer(*layers.PIN[metal]), f"{metal} pins"))
+    l2n.extract_netlist()
+    return l2n, diffusion, metals[0]
+
+
+def net_at(l2n, region, point):
+    net = l2n.probe_net(region, point)
+    return net.expanded_name() if net else None
+
+
+# Below 1.25 um per finger, the halves of MN2's straps leave no room for a Via2 inside their bands.
+def narrowest_cascode(devices):
     sized = copy.deepcopy(devices)
-    for name in ("MB1", "MB2"):
-        sized[name]["w"] = width
+    sized["MN2"].update(w=1.25, ng=1)
     return sized
 
 
-@pytest.mark.parametrize("width", [1.0, 2.0])
-def test_bulk_switches_draw(devices, width):
-    layout = stack.draw(with_switches(devices, width))
-    top = layout.cell(stack.CELL)
-    print(f"MB1 and MB2 at {width:g} um: {top.dbbox().width():g} x {top.dbbox().height():g} um")
-    assert top.dbbox().width() > 0
+@pytest.mark.parametrize("size", [None, narrowest_cascode], ids=["sized", "one_finger_at_1.25um"])
+def test_cascode_well_is_tied_to_x(devices, size):
+    sized = size(devices) if size else devices
+    mn2 = sized["MN2"]
+    print(f"MN2 at {mn2['w']:g} um in {mn2['ng']} fingers")
+    drawing = drawn_stack(sized)
+    l2n, diffusion, metal1 = extract(drawing)
+    well = drawing.rings["MN2"]
+    found = {
+        "ptap ring": net_at(l2n, diffusion, well.ptap.left.center()),
+        "isolation ring": net_at(l2n, diffusion, well.ntap.left.center()),
+        "sources": {net_at(l2n, metal1, stripe.center()) for stripe in drawing.mos["MN2"].sources},
+        "drains": {net_at(l2n, metal1, stripe.center()) for stripe in drawing.mos["MN2"].drains},
+    }
+    print(f"  {found}")
+    assert found == {"ptap ring": "x", "isolation ring": "vddh", "sources": {"x"}, "drains": {"out"}}
 
 
-@pytest.mark.parametrize("width, reason", [
-    (0.9, r"MB1: w = 0.9 um per finger is too narrow to put its gate strip on its band"),
-    (2.5, r"MB1: w = 2.5 um per finger is too wide, its gate strip comes within 0.21 um of MN2's"),
-])
-def test_bulk_switch_that_does_not_fit_is_refused(devices, width, reason):
-    # MN2 as four fingers of 4 um, beside which a 2.5 um bulk switch no longer fits
-    sized = with_switches(devices, width)
-    sized["MN2"].update(w=16.0, ng=4)
-    print(f"MB1 and MB2 at {width:g} um beside MN2 at 16 um in four fingers")
-    with pytest.raises(ValueError, match=reason):
+def test_cascode_narrower_than_its_band_joins_is_refused(devices):
+    sized = narrowest_cascode(devices)
+    sized["MN2"]["w"] = 1.245
+    print("MN2 at 1.245 um in one finger")
+    with pytest.raises(ValueError, match=r"Via2 does not fit"):
         stack.draw(sized)
+
+
+def test_every_device_is_in_its_guard_ring(tmp_path, layout):
+    path = tmp_path / "stack.gds"
+    layout.write(str(path))
+    result = rings.check_file(path)
+    for device in result.devices:
+        print(f"  {device.kind} at ({device.x:.3f}, {device.y:.3f}) um")
+    assert result.error is None, result.error
+    assert not result.failures
+    kinds = Counter(device.kind for device in result.devices)
+    assert kinds == {rings.PMOS: 3, rings.NMOS: 1, rings.ISOLATED_NMOS: 2}
 
 
 # floorplan against the sizing
 REFUSED = {
     "stack_mn2_not_isolated.json": "cells.powering8m_stack.MN2.isolated = false, the floorplan draws it in "
                                    "an isolated p-well",
-    "stack_without_mb2.json": "cells.powering8m_stack.MB2 is missing, the floorplan draws",
+    "stack_without_kx.json": "cells.powering8m_stack.KX is missing, the floorplan draws",
+    "stack_with_mb1.json": "cells.powering8m_stack.MB1 is not drawn, the floorplan draws MP1, MP2, MN2, MN1, "
+                           "KX, KY",
     "no_stack_cell.json": "cells.powering8m_stack is missing",
 }
 

@@ -17,10 +17,8 @@ PORTS = ["out", "vddh", "vddm", "vss", "x", "y", "mp1_gate", "mn1_gate", "kx_gat
 FLOORPLAN = {
     "MP1": ("pmos", False, {"d": "y", "g": "mp1_gate", "s": "vddh", "b": "vddh"}),
     "MP2": ("pmos", False, {"d": "out", "g": "vddm", "s": "y", "b": "vddh"}),
-    "MN2": ("nmos", True, {"d": "out", "g": "vddm", "s": "x", "b": "bw"}),
+    "MN2": ("nmos", True, {"d": "out", "g": "vddm", "s": "x", "b": "x"}),
     "MN1": ("nmos", False, {"d": "x", "g": "mn1_gate", "s": "vss", "b": "vss"}),
-    "MB1": ("nmos", True, {"d": "x", "g": "out", "s": "bw", "b": "bw"}),
-    "MB2": ("nmos", True, {"d": "out", "g": "x", "s": "bw", "b": "bw"}),
     "KX": ("pmos", False, {"d": "x", "g": "kx_gate", "s": "vddm", "b": "vddm"}),
     "KY": ("nmos", True, {"d": "y", "g": "ky_gate", "s": "vddm", "b": "vddm"}),
 }
@@ -32,8 +30,6 @@ UPPER_NET = {"MP1": "vddh", "MP2": "y", "MN2": "out", "MN1": "x", "KY": "vddm", 
 RING_GAP = 0.30
 WELL_GAP = 0.62
 TAP_TO_WELL = 0.62
-DEVICE_GAP = 0.30
-SWITCH_REACH = 0.60
 ISOLATION = p.TAP + p.NWELL_TO_TAP + p.NWELL_OVER_TAP + p.TAP + p.NWELL_OVER_TAP
 
 # KX's n-well is on vddm, so it keeps NBL.d (2.2 um) from the isolated nBuLay
@@ -50,15 +46,10 @@ GATE_NEAR = 0.205
 GATE_FAR = 0.80
 TRUNK = 1.0
 PIN = 1.0
-METAL2_SPACE = 0.21
 
 
 def finger_width(device):
     return device["w"] / device["ng"]
-
-
-def activ_width(device):
-    return device["ng"] * (device["l"] + p.SOURCE_DRAIN) + p.SOURCE_DRAIN
 
 
 def centre(low, high):
@@ -129,21 +120,10 @@ class Stack:
         mn1 = self.place("MN1", tap + p.SIDE_CLEARANCE, tap + p.END_CLEARANCE, bar_top=True)
         self.rings["MN1"] = p.ring(self.cell, "ptap", mn1.clearance)
 
-        # cascode and bulk switches
+        # cascode in its isolated p-well
         bottom = p.um(self.rings["MN1"].outer.top) + TAP_TO_WELL + ISOLATION + p.END_CLEARANCE
         mn2 = self.place("MN2", ISOLATION + p.SIDE_CLEARANCE, bottom, bar_top=True)
-
-        # Place each bulk switch across MN2's band split, so that its drain and its gate
-        # land on the bands of their own nets. The drain end reaches a fixed distance past
-        # the split, which leaves its Metal2 pad the 0.144 um2 of M2.d at any finger width.
-        middle = p.um(mn2.middle)
-        mb1_left = p.um(mn2.activ.right) + DEVICE_GAP
-        mb1 = self.place("MB1", mb1_left, middle - BAND_SPLIT - SWITCH_REACH, bar_top=True)
-        mb2_left = mb1_left + activ_width(self.devices["MB1"]) + DEVICE_GAP
-        mb2_bottom = middle + BAND_SPLIT + SWITCH_REACH - finger_width(self.devices["MB2"])
-        mb2 = self.place("MB2", mb2_left, mb2_bottom, bar_top=False)
-        self.check_switches(mn2, mb1, mb2)
-        self.rings["MN2"] = p.isolated_well(self.cell, mn2.clearance + mb1.clearance + mb2.clearance)
+        self.rings["MN2"] = p.isolated_well(self.cell, mn2.clearance)
 
         # pull-up PMOS pair
         bottom = p.um(self.rings["MN2"].outer.top) + WELL_GAP + well + tap + p.END_CLEARANCE
@@ -170,22 +150,6 @@ class Stack:
         activ = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*layers.ACTIV)))
         oxide = nm(p.THICK_OXIDE)
         p.draw(self.cell, layers.THICKGATEOX, activ.bbox().enlarged(oxide, oxide))
-
-    def check_switches(self, mn2, mb1, mb2):
-        """Refuse bulk switches whose gate strips leave their bands or crowd MN2's gate strip."""
-        for name, switch in (("MB1", mb1), ("MB2", mb2)):
-            width = finger_width(self.devices[name])
-            if switch.bar_top:
-                clear = switch.activ.top + nm(GATE_NEAR) - mn2.middle
-            else:
-                clear = mn2.middle - switch.activ.bottom + nm(GATE_NEAR)
-            if clear < nm(BAND_SPLIT):
-                raise ValueError(f"{name}: w = {width:g} um per finger is too narrow to put its gate "
-                                 "strip on its band")
-        if mb1.activ.top + nm(GATE_FAR + METAL2_SPACE) > mn2.activ.top + nm(GATE_NEAR):
-            width = finger_width(self.devices["MB1"])
-            raise ValueError(f"MB1: w = {width:g} um per finger is too wide, its gate strip comes "
-                             f"within {METAL2_SPACE:g} um of MN2's")
 
     def gate_strip(self, name, left, right):
         """Metal2 over a device's gate bar, stretched to reach left and right."""
@@ -225,7 +189,7 @@ class Stack:
     def route(self):
         mos, rings = self.mos, self.rings
         split, gap = nm(BAND_SPLIT), nm(BAND_GAP)
-        mp1, mp2, mn2, mn1, mb1, mb2, kx, ky = (mos[name] for name in FLOORPLAN)
+        mp1, mp2, mn2, mn1, kx, ky = (mos[name] for name in FLOORPLAN)
 
         # source and drain straps
         halves = {}
@@ -240,20 +204,6 @@ class Stack:
             p.strap(self.cell, on_top, upper)
             p.strap(self.cell, below, lower)
             halves[name] = upper, lower
-
-        # bulk switch drains and sources
-        for device in (mb1, mb2):
-            stripe = device.drains[0]
-            if device.bar_top:
-                pad = db.Box(stripe.left, stripe.bottom, stripe.right, mn2.middle - split - nm(0.05))
-            else:
-                pad = db.Box(stripe.left, mn2.middle + split + nm(0.05), stripe.right, stripe.top)
-            p.strap(self.cell, [stripe], pad)
-            self.join(pad)
-        self.extend_sources("MB1", rings["MN2"].ptap.inner, upward=False)
-        self.extend_sources("MB2", rings["MN2"].ptap.inner, upward=True)
-        self.join(self.gate_strip("MB1", mb1.gate.left, mb1.gate.right))
-        self.join(self.gate_strip("MB2", mb2.gate.left, mb2.gate.right))
 
         # sources to their rings
         self.extend_sources("MP1", rings["MP1"].inner, upward=True)
@@ -306,6 +256,8 @@ class Stack:
         p.via_stack(self.cell, db.Box(ky.activ.left, side.bottom, ky.activ.right, side.top), "Metal1", "Metal3")
         side = rings["MN1"].bottom
         p.via_stack(self.cell, db.Box(side.left + inset, side.bottom, side.right - inset, side.top), "Metal1", "Metal3")
+        side = rings["MN2"].ptap.bottom
+        p.via_stack(self.cell, db.Box(side.left + inset, side.bottom, side.right - inset, side.top), "Metal1", "Metal3")
 
         # Metal3 band per net
         margin = nm(0.2)
@@ -348,9 +300,6 @@ class Stack:
             p.pin(self.cell, "Metal2", db.Box(left, strip.bottom, left + nm(PIN), strip.top), net)
         middle = centre(self.trunk.bottom, self.trunk.top)
         p.pin(self.cell, "Metal4", db.Box(self.trunk.left, middle - half, self.trunk.right, middle + half), "vddm")
-
-        # Name MN2's p-well on its ptap ring with a text label only, so that the net is named but stays internal.
-        p.net_label(self.cell, "Metal1", self.rings["MN2"].ptap.bottom.center(), "bw")
 
     def finish(self):
         """Move the cell so that its extent starts at the origin."""

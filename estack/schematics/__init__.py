@@ -59,10 +59,8 @@ def _cap(top, bottom):
 STACK = {
     "MP1": _pmos("y", "mp1_gate", "vddh", "vddh"),
     "MP2": _pmos("out", "vddm", "y", "vddh"),
-    "MN2": _nmos("out", "vddm", "x", "bw"),
+    "MN2": _nmos("out", "vddm", "x", "x"),
     "MN1": _nmos("x", "mn1_gate", "vss", "vss"),
-    "MB1": _nmos("x", "out", "bw", "bw"),
-    "MB2": _nmos("out", "x", "bw", "bw"),
     "KX": _pmos("x", "kx_gate", "vddm", "vddm"),
     "KY": _nmos("y", "ky_gate", "vddm", "vddm"),
 }
@@ -84,50 +82,60 @@ STACK_DRIVE_PORTS = (["p_in", "n_in", "kx_in", "ky_in"],
                      ["mp1_gate", "mn1_gate", "kx_gate", "ky_gate", "vddh", "vddm", "vss"])
 
 # out to s through NA and NB, m kept at VDDM by KM
+# NA's p-well is the midpoint l of its three-level driver, which sits at 0 while NA's gate is
+# low and follows the gate up to VDDM, so a gate step never leaves the well floating.
 SHARE_DOWN = {
     "NA": _nmos("out", "gna", "m", "wna"),
-    "NAW1": _nmos("wna", "m", "out", "wna"),
-    "NAW2": _nmos("wna", "out", "m", "wna"),
     "NB": _pmos("s", "gnb", "m", "wnb"),
     "NBW1": _pmos("wnb", "s", "m", "wnb"),
     "NBW2": _pmos("wnb", "m", "s", "wnb"),
+    "NBW3": _pmos("wnb", "gnb", "s", "wnb"),
     "KM": _nmos("vddm", "km_gate", "m", "vddm"),
     "CM": _cap("m", "vddm"),
 }
-SHARE_DOWN_PORTS = (["gna", "gnb", "km_gate"], ["out", "s", "vddm"])
+SHARE_DOWN_PORTS = (["gna", "gnb", "km_gate"], ["out", "s", "vddm", "wna"])
 
 # s to out through PA and PB, n kept at VDDM by KN
+# PB's n-well is the midpoint h of its three-level driver, VDDH while PB's gate is at VDDH and
+# VDDM otherwise. NBW3 and PAW3 tie their wells to s while their own switch conducts, because
+# the cross-coupled pairs do not conduct while the two diffusions are equal.
 SHARE_UP = {
     "PB": _pmos("out", "gpb", "n", "wpb"),
-    "PBW1": _pmos("wpb", "out", "n", "wpb"),
-    "PBW2": _pmos("wpb", "n", "out", "wpb"),
     "PA": _pmos("n", "gpa", "s", "wpa"),
     "PAW1": _pmos("wpa", "n", "s", "wpa"),
     "PAW2": _pmos("wpa", "s", "n", "wpa"),
+    "PAW3": _pmos("wpa", "gpa", "s", "wpa"),
     "KN": _pmos("n", "kn_gate", "vddm", "wkn"),
     "KNW1": _pmos("wkn", "n", "vddm", "wkn"),
     "KNW2": _pmos("wkn", "vddm", "n", "wkn"),
     "CN": _cap("n", "vddm"),
 }
-SHARE_UP_PORTS = (["gpb", "gpa", "kn_gate"], ["out", "s", "vddm"])
+SHARE_UP_PORTS = (["gpb", "gpa", "kn_gate"], ["out", "s", "vddm", "wpb"])
 
 # gate to 0, VDDM or VDDH through a stack with kept midpoints h and l
+# KH has a control of its own, so that h is released from VDDH only after PS has carried h and
+# the gate down together to VDDM plus a threshold. KL is gated by the output, so that l follows
+# the gate up from 0 instead of leading it.
 LEVEL3 = {
     "PH": _pmos("h", "sh", "vddh", "vddh"),
-    "KH": _nmos("vddm", "sh", "h", "vddm"),
+    "KH": _nmos("vddm", "kh", "h", "vddm"),
+    "PS": _pmos("vddm", "sh_in", "h", "h"),
     "QH": _pmos("h", "gate", "vddm", "h"),
     "PC": _pmos("gate", "spc", "h", "h"),
     "NC": _nmos("gate", "vddm", "l", "l"),
     "NL": _nmos("l", "sl", "vss", "vss"),
-    "KL": _pmos("l", "sl", "vddm", "vddm"),
+    "KL": _nmos("vddm", "gate", "l", "l"),
     "HP": _pmos("sh", "sh_in", "vddh", "vddh"),
     "HN": _nmos("sh", "sh_in", "vddm", "vddm"),
+    "KHP": _pmos("kh", "kh_in", "vddh", "vddh"),
+    "KHN": _nmos("kh", "kh_in", "vddm", "vddm"),
     "CP": _pmos("spc", "spc_in", "vddm", "vddm"),
     "CN": _nmos("spc", "spc_in", "vddl", "vddl"),
     "LP": _pmos("sl", "sl_in", "vddm", "vddm"),
     "LN": _nmos("sl", "sl_in", "vss", "vss"),
 }
-LEVEL3_PORTS = (["sh_in", "spc_in", "sl_in"], ["gate", "sh", "sl", "vddh", "vddm", "vddl", "vss"])
+LEVEL3_PORTS = (["sh_in", "kh_in", "spc_in", "sl_in"],
+                ["gate", "sh", "sl", "h", "l", "vddh", "vddm", "vddl", "vss"])
 
 # NB and PA gates: VDDM-VDDL inverters, falling edge taken by a cascoded sink into vss
 SHARE_DRIVE = {
@@ -145,15 +153,16 @@ SHARE_DRIVE_PORTS = (["nb_in", "nbs_in", "pa_in", "pas_in"], ["gnb", "gpa", "vdd
 STORAGE_PORTS = ([], ["s", "vss"])
 
 CORE_INPUTS = ["p_in", "n_in", "kx_in", "ky_in", "nb_in", "nbs_in", "pa_in", "pas_in",
-               "na_sh_in", "na_spc_in", "na_sl_in", "pb_sh_in", "pb_spc_in", "pb_sl_in"]
+               "na_sh_in", "na_kh_in", "na_spc_in", "na_sl_in",
+               "pb_sh_in", "pb_kh_in", "pb_spc_in", "pb_sl_in"]
 RAILS = ["vddh", "vddm", "vddl", "vss"]
 CLASSD_INPUTS = ["p_in", "n_in", "kx_in", "ky_in"]
 
 TITLES = {
-    "stack": "output stack, MN2's isolated p-well tied to the lower of x and out by MB1 and MB2",
+    "stack": "output stack, MN2's isolated p-well tied to x",
     "stack_drive": "inverters of the stack switch and keeper gates",
-    "share_down": "share-down path, out to s through NA and NB, m kept by KM",
-    "share_up": "share-up path, s to out through PA and PB, n kept by KN",
+    "share_down": "share-down path, out to s through NA and NB, m kept by KM, NA's well on its driver's l",
+    "share_up": "share-up path, s to out through PA and PB, n kept by KN, PB's well on its driver's h",
     "level3_na": "three-level driver of NA's gate",
     "level3_pb": "three-level driver of PB's gate",
     "share_drive": "NB and PA gate drivers, falling edges into vss",
@@ -233,12 +242,14 @@ def blocks(sizing):
     core.instances = [
         Instance("xstack", cell("stack"), _same(STACK_PORTS)),
         Instance("xdrive", cell("stack_drive"), _same(STACK_DRIVE_PORTS)),
-        Instance("xdown", cell("share_down"), _same(SHARE_DOWN_PORTS)),
-        Instance("xup", cell("share_up"), _same(SHARE_UP_PORTS)),
-        Instance("xna", cell("level3_na"), _same(LEVEL3_PORTS, sh_in="na_sh_in", spc_in="na_spc_in",
-                                                 sl_in="na_sl_in", gate="gna", sh="km_gate", sl="na_sl")),
-        Instance("xpb", cell("level3_pb"), _same(LEVEL3_PORTS, sh_in="pb_sh_in", spc_in="pb_spc_in",
-                                                 sl_in="pb_sl_in", gate="gpb", sh="pb_sh", sl="kn_gate")),
+        Instance("xdown", cell("share_down"), _same(SHARE_DOWN_PORTS, wna="na_l")),
+        Instance("xup", cell("share_up"), _same(SHARE_UP_PORTS, wpb="pb_h")),
+        Instance("xna", cell("level3_na"), _same(LEVEL3_PORTS, sh_in="na_sh_in", kh_in="na_kh_in",
+                                                 spc_in="na_spc_in", sl_in="na_sl_in", gate="gna",
+                                                 sh="km_gate", sl="na_sl", h="na_h", l="na_l")),
+        Instance("xpb", cell("level3_pb"), _same(LEVEL3_PORTS, sh_in="pb_sh_in", kh_in="pb_kh_in",
+                                                 spc_in="pb_spc_in", sl_in="pb_sl_in", gate="gpb",
+                                                 sh="pb_sh", sl="kn_gate", h="pb_h", l="pb_l")),
         Instance("xshare", cell("share_drive"), _same(SHARE_DRIVE_PORTS)),
         Instance("xc1", cell("storage"), _same(STORAGE_PORTS)),
     ]

@@ -32,13 +32,13 @@ estack needs these on PATH: `signoff` (the sign-off command), ngspice, xschem, K
 | `estack size` (`estack/size.py`, `estack/base.json`) | the widths of the eight switches, C1, the share and dead times and the sink pulse at the smallest worst power ratio that meets every constraint, written to `sizing.json` and the schematics |
 | Sizing source (`designs/NAME/sizing.json`, `estack/sizing.py`) | every device of the power core and the reference, C1 as four cap_cmim devices, the phase timing, the start level of s and the figures that `estack size` predicts at tt, ss and ff |
 | Power core schematics (`estack schematics`, `estack/schematics/`) | the unit `powering8m`, its core and blocks, and the class-D reference `powering8m_classd`, as generated xschem schematics and symbols |
-| Pulse bench (`benches/NAME/pulse.sp`, `estack/pulse.py`, `benches/*.j2`) | unit and reference on equal loads of the design's `load.cp` from the same phase sources, every figure of the locked pulse rows and the project's own rows, measured on the schematic |
+| Pulse bench (`benches/NAME/pulse.sp`, `estack/pulse.py`, `benches/*.j2`) | unit and reference on equal loads of the design's `load.cp` from the same phase sources, valid for a delay-line ratio `dl` from 0.8 to 1.4, every figure of the locked pulse rows and the project's own rows, measured on the schematic |
 | `estack bench` | the pulse bench through `signoff sim ... --schematic`, corner by corner, or through the project's ngspice runner for a design without a signoff configuration |
-| Output stack `powering8m_stack` | generated schematic, layout, stack bench |
+| Output stack `powering8m_stack` | generated schematic, layout with MN2's isolated p-well tied to x, stack bench |
 | Guard-ring check (`make check-rings`) | fails any MOS device that no guard ring of the right type encloses |
 | Everything else of the plan | open, one row each in `signoff/pending` |
 
-`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/powering8m/pulse.sp` from the sizing and the load of `designs/powering8m.toml`. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `make netlist DESIGN=NAME` netlists the schematics of any design into `build/netlist/`. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, `--mc N` adds `--samples N`, and every `--at NAME=VALUES` is passed on as given. It judges nothing, and its exit status is the worst of the runs. A design without `signoff/NAME.toml`, such as stim15m, is run by `estack.spice` instead, at tt, ss and ff with one value each of `temp`, `vdd` or `dl` from `--at`. `estack size designs/powering8m.toml` characterises the devices if `designs/powering8m/devices.json` is missing or stale, sizes the power core from its loss model, prints the predicted figures per corner and the energy over a sweep of C1, and writes `sizing.json`, the schematics and the pulse bench. A sized point that breaks a constraint is printed and not written. The other subcommands (`signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`, and the sizing in the guide "Sizing the power core".
+`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/powering8m/pulse.sp` from the sizing and the load of `designs/powering8m.toml`. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `make netlist DESIGN=NAME` netlists the schematics of any design into `build/netlist/`. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, `--mc N` adds `--samples N`, and every `--at NAME=VALUES` is passed on as given. It judges nothing, and its exit status is the worst of the runs. A design without `signoff/NAME.toml`, such as stim15m, is run by `estack.spice` instead, at tt, ss and ff with one value each of `temp`, `vdd` or `dl` from `--at`. `estack size designs/powering8m.toml` characterises the devices if `designs/powering8m/devices.json` is missing or stale, sizes the power core from its loss model, prints the predicted figures per corner and the energy over a sweep of C1, and writes `sizing.json`, the schematics and the pulse bench. A sized point that breaks a constraint is printed and not written. `estack size designs/powering8m.toml --keep` keeps the switch widths and C1 of the present sizing and sets only the times again. The other subcommands (`signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`, and the sizing in the guide "Sizing the power core".
 
 ## Design configurations
 

@@ -110,9 +110,9 @@ Cases 13 to 16 were found by reading the plan a second time, without simulation.
    * - 15
      - With its p-well tied to x as in the plan, MN2 is forward-biased against out during share-up, when x rises above out. This turns on the vertical NPN formed by out (n+), the p-well and the nBuLay on vddh. The MOS model contains the junction diode but no bipolar device, so simulation books the current as recovered charge. In the share_up bench (stand-in SW of 30 um gated to VDDH, C1 = 10 pF starting from 0.43 VDDH, MN2 72 um), x rose above out by 0.61 V at tt, 0.68 V at ss and 0.56 V at ff (reference run). That is the forward bias a p-well tied to x would see.
      - Flatters the power row.
-     - MN2's p-well (net bw) is tied to the lower of x and out by two small cross-coupled isolated NMOS, 2 um each. MB1 connects x to bw and is gated by out, and MB2 connects out to bw and is gated by x. This is the same self-body bias the plan gives the share-up switch.
-     - Row ``pulse_well_mn2`` of the pulse bench (at most 0.4 V), 0.33 to 0.38 V on the schematic over the 18 points (power-core run). The share_up bench that first covered this case exercised a share-up path through MN2 that the direct share paths removed, so it was retired. The fault ``well_on_x`` now ties MN2's bulk to x in the generated schematic and escapes with 0.0008 V, because x never rises above out in the direct-share cycle (``powering8m:faults:well_on_x``). The junction diodes of the isolated wells are in neither the schematic nor the extraction.
-     - Fixed for the stack. The tie to x is harmless in the present cycle.
+     - MN2's p-well was first tied to the lower of x and out by two small cross-coupled isolated NMOS, MB1 and MB2. That well floated in pull-down (finding 28), so it is now tied to x, which never rises above out in the direct-share cycle.
+     - Row ``pulse_well_mn2`` of the pulse bench (at most 0.4 V), at most 0.001 V over the 18 points (repair run). The fault ``well_on_out`` ties MN2's bulk to out instead and is caught with 1.72 to 1.89 V. Whether x stays at or below out from power-up is to be shown by the start-up bench (``powering8m:spec:startup_vgs``). The junction diodes of the isolated wells are in neither the schematic nor the extraction.
+     - Fixed for the pulse cycle, start-up open.
    * - 16
      - When KY turns on with PD, it drains out through MP2 into VDDM, and only the ideal source of the bench absorbs that charge. With KY on 0.2 ns after MN1 (fault ``keeper_early`` of the reference run), the stack returned 3.2 to 3.9 % of Cp VDDH per cycle into VDDM, 0.62 pC at ss.
      - A real VDDM supply cannot sink the charge.
@@ -169,8 +169,8 @@ Findings 17 to 27 came from simulating the first revision of the share paths and
      - VDDL took back 0.71 pC net per cycle at tt, because the NB and PA gates discharged from VDDM into VDDL.
      - Fails the return row at every corner.
      - The NB and PA drivers discharge into vss through a 2 um switch cascoded by a 3 um NMOS at VDDM, and a 1.5 um VDDL device finishes the level. Every rail's net charge at or above zero is a row.
-     - Rows ``pulse_return_vddh``, ``pulse_return_vddm`` and ``pulse_return_vddl``. VDDH and VDDM return nothing. VDDL still takes back up to 0.090 pC at every 70 °C point, because the upper-cascode controls of both three-level drivers discharge from VDDM into VDDL (``powering8m:spec:pulse_return_vddl/schematic``).
-     - Fixed for NB and PA, open for the three-level drivers.
+     - Rows ``pulse_return_vddh``, ``pulse_return_vddm`` and ``pulse_return_vddl``. No rail of the unit returns charge at any of the 18 points (repair run). The power-core run still found VDDL taking back up to 0.090 pC at 70 °C through the upper-cascode controls of the three-level drivers, until the sized sink pulse took the NB and PA gates below VDDL.
+     - Fixed.
    * - 23
      - An sg13_hv delay chain was 1.31 times slower at ss and 0.84 times as slow at ff as at tt. With ts set at tt the ss rise grows from 9.43 to about 10.9 ns. The study also held VDDL at 1.2 V at 6.27 V.
      - Blocks the rise row or the stretch row.
@@ -201,3 +201,184 @@ Findings 17 to 27 came from simulating the first revision of the share paths and
      - KX's tap is 1 ns after MP1, and the bench prints out at that moment. The overshoot is reported, not hidden.
      - The bench gives 0.628 to 0.656 with no shifter energy charged. Charging the study's 0.2 pJ per shifter edge would add about 0.05. The unit's KX turns on with out at 3.25 to 4.55 V, above VDDM at every point. A side run found that slower source edges move the overshoot between devices without lowering it (``doc/side_runs.rst``).
      - Recorded.
+
+Findings on the power core's schematic
+--------------------------------------
+
+Findings 28 to 31 came from a review of the power core and its sizing on the schematic: the pulse bench at the nine crossings below and the device-voltage and well misses traced in the waveforms at tt (6.6 V) and at ss (70 °C, 6.27 V, dl 1.291), with ideal phase sources and no mismatch. Every row but the device voltages and the wells held at every crossing then. The project's figures in the last two columns come from ``signoff run signoff/powering8m.toml`` on the schematics of commit 12ca5b5, called the repair run below, and from ``benches/side/review_runs.py`` on the same schematics (sections Crossings of the repaired core and Attempts on the 6.6 V figures below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 27 24 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - 28
+     - MN2's self-biased p-well floated once MB1 (gate on out) and MB2 (gate on x) both turned off in pull-down, sank to -0.28 V and stayed there until the next share-up, so MN2's gate stood 3.59 V from its bulk at tt and 3.43 V at ss, 6.27 V. Tying the well to x gave 0.0008 V of forward bias, because x never rises above out in the direct-share cycle.
+     - Fails soa_vgb at every point.
+     - MN2's p-well is on x, and MB1 and MB2 are gone from the schematic and the layout. The fault ``well_on_out`` ties the well to out instead, which forward-biases it against x, and must fail ``pulse_well_mn2``. Whether x stays at or below out from power-up belongs to the start-up bench.
+     - Row ``pulse_well_mn2``, at most 0.001 V over the 18 points (repair run), and fault ``well_on_out``. The start-up case waits in ``powering8m:spec:startup_vgs``.
+     - Fixed, start-up open.
+   * - 29
+     - Six wells passed 0.4 V of forward bias on every cycle. Node h of NA's three-level driver reached 1.15 V and that of PB's 1.05 V, because KH pulled h from VDDH to VDDM while PC, its gate still at VDDM, could not take the driven gate below VDDM plus a threshold. NA's p-well (0.94 V) and PB's n-well (0.87 V) were kicked by their own gate steps while their two diffusions were equal, so the self-bias pairs had no drive. Node l of NA's driver reached 0.54 V, because KL pulled l to VDDM before the gate left 0, and PA's n-well 0.41 V.
+     - Injection on every cycle, fails the own well row.
+     - In each three-level driver PS, a PMOS from h to VDDM on PH's input, carries h and the gate down together to VDDM plus a threshold, PC's gate drops to VDDL only then, and KH, on a control of its own, finishes the step 0.25 ns later. KL is an NMOS gated by the driver's output, so that l follows the gate up. NA's p-well is on its driver's l and PB's n-well on its driver's h, so a gate step never leaves them floating. NBW3 and PAW3 tie NB's and PA's wells to s while their own gates are low. The power core guide describes the drivers (section Three-level drivers).
+     - Row ``pulse_well_forward``, at most 0.373 V over the 18 points (PB's n-well, ff, 0 °C, 6.93 V, repair run), and at most 0.378 V at the crossings.
+     - Fixed, open until drawn.
+   * - 30
+     - At 6.6 V about twenty devices sat at 3.33 to 3.45 V. y dipped 0.11 V below VDDM when MP1's gate fell against the 2 um KY, NA's gate floated for 0.2 ns and was kicked by its upper cascode control, PB's gate undershot to -0.10 V when n collapsed at the start of SU, and n overshot VDDM when PB's gate stepped.
+     - The soa rows are out of reach at 6.6 V, as at 6.93 V.
+     - The soa rows stay open at 6.6 and 6.93 V with their analysis, the recorded attempts and the best figure. Own rows ``pulse_vgs_low``, ``pulse_vds_low`` and ``pulse_vgb_low`` hold the three figures at 3.3 V at 6.27 V, where the static split leaves 0.165 V.
+     - Rows ``pulse_vgs_low``, ``pulse_vds_low`` and ``pulse_vgb_low``: 3.291, 3.285 and 3.260 V (repair run). The 6.6 V attempts are in the table below.
+     - Met at 6.27 V, out of reach above.
+   * - 31
+     - With dl = 0.816 the 0.6 dl ns pulse of ``na_spc_in`` was shorter than its 0.5 ns edge, ngspice warned of non-increasing PWL points and the ff runs used a collapsed pulse without an error. ``v2_v``, ``kx_out_v`` and ``ky_out_v`` were sampled at instants that assume dl = 1.
+     - Wrong figures at ff.
+     - ``estack/pulse.py`` refuses a phase source whose edges overlap or leave the period at either end of the range 0.8 to 1.4, the deck stops with an error line for a dl outside it, and the five keeper and share figures are taken where their sources cross the middle of their swing.
+     - Tests of the bench at dl 0.8 and 1.4 in ``tests/test_benches.py`` and ``tests/test_pulse_measure.py``.
+     - Fixed.
+
+The same review found the seven open rows that began with 'tool:' to be rows of the project's own pulse bench and fault, which the locked list admits. They are ordinary open rows now, each with its figure.
+
+Crossings of the repaired core
+------------------------------
+
+``benches/side/review_runs.py crossings`` runs the pulse bench on the schematics of commit 12ca5b5 at the crossings that the specification's points do not pair, with ``dl`` at the delay line's ratio of the process (1.291 at ss, 0.816 at ff). Every row but the device voltages at 6.6 and 6.93 V and the high output level holds at each of them, and so do the three own rows at 6.27 V. With the fast delay line (dl 0.816) at ff, 70 °C and 6.27 V, out reads 6.2699 V at the end of PU, 0.1 mV below the ``out_high`` limit, which at that supply is VDDH itself. At dl = 1, where the row is judged, the same point reads 6.2702 V.
+
+.. list-table:: Pulse bench at the crossings, repair schematics
+   :header-rows: 1
+
+   * - Point
+     - Ratio
+     - Rise, fall (ns)
+     - Crowbar
+     - Settle
+     - Gate, drain, bulk (V)
+     - Worst well (V)
+   * - ss, 0 °C, 6.27 V, cap_wcs, dl 1.291
+     - 0.634
+     - 8.27, 6.92
+     - 0.57 %
+     - 0.19 %
+     - 3.285, 3.265, 3.262
+     - 0.273, h of NA's driver
+   * - ss, 0 °C, 6.6 V, cap_wcs, dl 1.291
+     - 0.635
+     - 8.19, 6.89
+     - 0.62 %
+     - 0.22 %
+     - 3.454, 3.438, 3.421
+     - 0.302, PB's n-well
+   * - ff, 70 °C, 6.27 V, cap_bcs, dl 0.816
+     - 0.665
+     - 5.64, 5.32
+     - 0.37 %
+     - 0.18 %
+     - 3.290, 3.284, 3.243
+     - 0.308, PA's n-well
+   * - ff, 70 °C, 6.27 V, cap_bcs, dl 1.291
+     - 0.648
+     - 7.86, 7.16
+     - 0.66 %
+     - 0.27 %
+     - 3.286, 3.286, 3.247
+     - 0.318, PB's n-well
+   * - ss, 70 °C, 6.27 V, cap_wcs, dl 1.291
+     - 0.638
+     - 8.55, 7.45
+     - 0.47 %
+     - 0.12 %
+     - 3.294, 3.278, 3.260
+     - 0.273, h of NA's driver
+   * - tt, 27 °C, 6.6 V, cap_typ, dl 1
+     - 0.644
+     - 6.51, 5.78
+     - 0.50 %
+     - 0.12 %
+     - 3.446, 3.446, 3.418
+     - 0.292, PA's n-well
+   * - ss, 70 °C, 6.27 V, cap_bcs, dl 1.291
+     - 0.646
+     - 8.59, 7.48
+     - 0.47 %
+     - 0.42 %
+     - 3.294, 3.282, 3.260
+     - 0.286, PA's n-well
+   * - ff, 70 °C, 6.27 V, cap_wcs, dl 0.816
+     - 0.658
+     - 5.61, 5.30
+     - 0.37 %
+     - 0.35 %
+     - 3.292, 3.281, 3.243
+     - 0.294, h of NA's driver
+   * - ff, 70 °C, 6.27 V, cap_wcs, dl 1.291
+     - 0.640
+     - 7.83, 7.14
+     - 0.66 %
+     - 0.29 %
+     - 3.286, 3.286, 3.247
+     - 0.378, PB's n-well
+   * - ff, 0 °C, 6.93 V, cap_bcs, dl 0.816
+     - 0.654
+     - 5.24, 4.74
+     - 0.54 %
+     - 0.38 %
+     - 3.623, 3.623, 3.563
+     - 0.329, PA's n-well
+
+Attempts on the 6.6 V figures
+-----------------------------
+
+At 6.6 V the keepers split the off stack at exactly 3.3 V, so every coupling kick on a kept node shows in the soa figures. Each attempt below tried to lower the worst figure of the three soa rows over the six 6.6 V points (tt, ss and ff at 0 and 70 °C). The first two are part of the design. The review design and the design after attempt 1 were run through ``estack.spice`` with the same bench at the 18 points, and the later rows come from ``benches/side/review_runs.py attempts``.
+
+.. list-table:: Worst gate, drain and bulk figure at 6.6 V, with its device and point
+   :header-rows: 1
+
+   * - Design
+     - Gate (V)
+     - Drain (V)
+     - Bulk (V)
+     - Ratio, worst
+     - Kept
+   * - Review design (commit b5aeb64)
+     - 3.411, KY (ss, 70 °C)
+     - 3.450, NL of NA's driver (ss, 70 °C)
+     - 3.608, MN2 (ss, 0 °C)
+     - 0.664
+     - baseline
+   * - 1. MN2's p-well on x, MB1 and MB2 gone
+     - 3.411, KY (ss, 70 °C)
+     - 3.450, NL of NA's driver (ss, 70 °C)
+     - 3.470, PB (ss, 0 °C)
+     - 0.664
+     - yes
+   * - 2. Three-level drivers with PS, KH on its own control and KL on the output, NA's and PB's wells on their drivers' midpoints, NBW3 and PAW3
+     - 3.460, PH of NA's driver (ff, 70 °C)
+     - 3.461, PH of NA's driver (ff, 70 °C)
+     - 3.425, NC of PB's driver (ss, 0 °C)
+     - 0.658
+     - yes, as sized
+   * - 3. QH of NA's driver 8 um in place of 4 um, against h sagging at the start of PU
+     - 3.455, PH of PB's driver (ss, 70 °C)
+     - 3.454, NL of NA's driver (tt, 70 °C)
+     - 3.425, NC of PB's driver (ss, 0 °C)
+     - 0.660
+     - no
+   * - 4. CN of NA's driver 1 um in place of 2 um, so that PC's gate falls more slowly
+     - 3.455, PH of PB's driver (ss, 70 °C)
+     - 3.452, NL of NA's driver (tt, 70 °C)
+     - 3.425, NC of PB's driver (ss, 0 °C)
+     - 0.658
+     - no
+   * - 5. Upper and lower control inverters of both drivers at half width, for slower edges
+     - 3.463, PH of NA's driver (ff, 70 °C)
+     - 3.464, PH of NA's driver (ff, 70 °C)
+     - 3.375, KM (ss, 70 °C)
+     - 0.657
+     - no
+
+The MN2 repair took the worst bulk figure from 3.61 V to 3.47 V. The driver and well repair took it to 3.43 V and raised the drain figure from 3.45 to 3.46 V and the gate figure from 3.41 to 3.46 V, because h of NA's driver now sags by about 0.15 V while KH, narrowed to 3 um so that h follows the gate down at the end of SD, supplies NA's gate at the start of PU. The three later attempts moved the worst figure by less than 0.01 V, since five or six devices of both drivers sit within 0.02 V of it, each kicked by a different edge. None of them was kept. The soa rows therefore stay open at 6.6 V with the analysis of their open rows, and the best figure reached is printed there.

@@ -3,7 +3,7 @@ Power core of powering8m
 
 The power core drives the output between 0 V and VDDH with a two-high sg13_hv stack and moves part of the load charge into and out of the storage capacitor C1 through two direct share paths. Each share path is a pair of devices with a kept midpoint, so no share passes the fixed-gate cascodes MP2 and MN2. The class-D reference has the same stack, keepers and gate drivers and no storage path, and it is the yardstick of the power rows.
 
-Every device size, the C1 split and the phase timing live in ``designs/powering8m/sizing.json``. The file is written by ``estack size designs/powering8m.toml`` (see the guide "Sizing the power core"), and its first key says so. After ``initial`` it holds a ``predicted`` object with the figures the sizer expects at the corner points ``tt``, ``ss`` and ``ff`` (for example ``power_ratio``, ``rise_ns`` and ``v1_v``) as finite numbers. The power core release had a hand sizing from the requoted direct-share study, which is kept as the sizer's starting point in ``estack/base.json``. ``estack schematics powering8m`` writes the xschem schematics, their symbols and the pulse bench from it, and ``estack draw powering8m`` draws the output stack from the same file.
+Every device size, the C1 split and the phase timing live in ``designs/powering8m/sizing.json``. The file is written by ``estack size designs/powering8m.toml`` (see the guide "Sizing the power core"), and its first key says so. After ``initial`` it holds a ``predicted`` object with the figures the sizer expects at the corner points ``tt``, ``ss`` and ``ff`` (for example ``power_ratio``, ``rise_ns`` and ``v1_v``) as finite numbers. The power core release had a hand sizing from the requoted direct-share study, which is kept as the sizer's starting point in ``estack/base.json``, together with the three-level drivers and wells of the schematic review. ``estack schematics powering8m`` writes the xschem schematics, their symbols and the pulse bench from it, and ``estack draw powering8m`` draws the output stack from the same file.
 
 Blocks
 ------
@@ -15,19 +15,19 @@ Blocks
      - Devices (W in um)
      - Job
    * - ``powering8m_stack``
-     - MP1 33.95, MP2 59.4, MN2 15.6, MN1 11.55, MB1 and MB2 2, KX 2, KY 2
-     - output stack, MN2's isolated p-well held at the lower of x and out by MB1 and MB2
+     - MP1 33.95, MP2 59.4, MN2 15.6, MN1 11.55, KX 2, KY 2
+     - output stack, MN2's isolated p-well tied to x
    * - ``powering8m_stack_drive``
-     - four inverters (PMOS 10.5, 3.5 or 3, NMOS 5 or 1.5)
+     - four inverters (PMOS 10, 3.5 or 3, NMOS 5 or 1.5)
      - MP1 and KY gates on VDDM..VDDH, MN1 and KX gates on 0..VDDM
    * - ``powering8m_share_down``
-     - NA 9.5 (isolated), NB 186.2, KM 3 (isolated), self-bias pairs of 0.5, CM 0.2 pF
+     - NA 9.5 (isolated), NB 186.2, KM 3 (isolated), NB's well pair of 0.5 and NBW3 1, CM 0.2 pF
      - out to s through NA and NB, midpoint m kept at VDDM by KM except in SD
    * - ``powering8m_share_up``
-     - PB 20, PA 110, KN 3, self-bias pairs of 0.5, CN 0.2 pF
+     - PB 20, PA 110, KN 3, PA's and KN's well pairs of 0.5, PAW3 1, CN 0.2 pF
      - s to out through PA and PB, midpoint n kept at VDDM by KN except in SU
    * - ``powering8m_level3_na``, ``powering8m_level3_pb``
-     - PH 6.5 to 7.5, KH 5 to 5.5, QH, PC, NC, NL, KL 1.5 to 2 and three control inverters
+     - PH 7.5 or 6.5, KH 3 or 6, PS 4, QH 4 or 8, PC 6 or 8, NC 3 or 5, NL 3 or 5, KL 4 and four control inverters
      - drive NA's and PB's gates to 0, VDDM or VDDH through a stack with kept midpoints h and l
    * - ``powering8m_share_drive``
      - PMOS 31.85 or 14.55 to VDDM, NMOS 4 or 2 to VDDL, sink 5.5 or 2.5 cascoded by 8 or 3.5
@@ -42,10 +42,76 @@ Blocks
      - ``powering8m_core``
      - the unit, which gains the phase generator and the level shifters later
    * - ``powering8m_classd``
-     - ``powering8m_classd_stack`` (MP1 21.5, MP2 29.4, MN2 15.6, MN1 7) and ``powering8m_stack_drive``
+     - ``powering8m_classd_stack`` (MP1 21, MP2 29.1, MN2 14.55, MN1 7) and ``powering8m_stack_drive``
      - class-D reference, matched to the unit's edges at tt
 
-NMOS devices are drawn at L = 0.6 um and PMOS devices at L = 0.5 um. An NMOS whose bulk is not vss is an isolated NMOS. Every self-biased well is tied to the higher (n-well) or the lower (p-well) of its device's two diffusions by two small cross-coupled devices.
+NMOS devices are drawn at L = 0.6 um and PMOS devices at L = 0.5 um. An NMOS whose bulk is not vss is an isolated NMOS.
+
+Wells
+-----
+
+A well that is not on a rail is either driven by a node that the cycle moves anyway or tied to a diffusion, so that no gate step can leave it floating.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Well
+     - Tied to
+     - Level over the cycle
+   * - MN2's p-well
+     - x, MN2's source
+     - x never rises above out in the direct-share cycle, so the well is never forward-biased against out
+   * - NA's p-well
+     - l of NA's three-level driver
+     - 0 while NA's gate is low, VDDM less a threshold in PU and VDDM in SD, always at or below the lower of out and m less a few tenths of a volt
+   * - PB's n-well
+     - h of PB's three-level driver
+     - VDDH while PB's gate is at VDDH, VDDM otherwise, so PB's gate is 3.135 V from its well in SU at 6.27 V
+   * - NB's, PA's and KN's n-wells
+     - the higher of the two diffusions, by two cross-coupled PMOS
+     - NBW3 and PAW3 also tie NB's and PA's wells to s while their own gate is low, because the pair does not conduct while the two diffusions are equal
+   * - h and l of each three-level driver
+     - the wells of QH, PC and PS, and of NC and KL
+     - kept by the driver's own sequence (below)
+
+Three-level drivers
+-------------------
+
+Each three-level driver takes NA's or PB's gate to 0, VDDM or VDDH without putting more than the rail pair across any device. PH pulls the midpoint h to VDDH, and PC passes h to the gate. NL pulls the midpoint l to 0, and NC passes l to the gate. KH keeps h at VDDM and KL keeps l at VDDM while the stack half they belong to is off.
+
+Three devices set the order in which a midpoint is released, because a midpoint that leaves its rail ahead of the gate forward-biases the drain of PC or NC into its well.
+
+- PS, a PMOS from h to VDDM whose gate is PH's own input, carries h and the gate down together from VDDH to VDDM plus a threshold as soon as PH turns off. Only then does PC's gate fall to VDDL (otherwise PC would see VDDH less VDDL), and KH, which has its own input, takes h and the gate the rest of the way to VDDM 0.25 ns later. KH's control inverter has 0.5 um devices, so that KH's gate moves slowly and h does not lead the gate far enough to forward-bias PC's drain.
+- KL is an NMOS from VDDM to l gated by the driver's own output. It holds l at VDDM while the gate is at VDDH and lets l follow the gate up from 0 a threshold below it, so that l never leads the gate out of 0.
+- QH keeps h at VDDM while the gate is low.
+
+The controls of both drivers, with their offsets from the period's edges at tt (the delay line scales every offset, ``dl`` on the bench), are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Level
+     - NA's driver
+     - PB's driver
+   * - ``*_sh_in`` (PH on, PS off)
+     - VDDM..VDDH
+     - SD start to SD end
+     - share-up + 1.0 ns to SD end + 0.5 ns
+   * - ``*_kh_in`` (KH off)
+     - VDDM..VDDH
+     - SD start - 0.7 ns to SD end + 0.8 ns
+     - share-up + 0.78 ns to SD end + 1.2 ns
+   * - ``*_spc_in`` (PC's gate at VDDL)
+     - VDDL..VDDM
+     - share-up + 0.3 ns to SD start - 0.4 ns, and SD end + 0.55 ns to SD end + 1.2 ns
+     - share-up to share-up + 0.9 ns, and SD end + 1.0 ns to the next period - 0.7 ns
+   * - ``*_sl_in`` (NL off)
+     - 0..VDDM
+     - share-up + 0.5 ns to MN1's turn-on + 0.6 ns
+     - share-up to the next period - 0.7 ns
+
+Here SD start is half a period less one dead time, and SD end is SD start plus the share-down time. NA's gate thus rises from 0 to VDDM at the start of PU, from VDDM to VDDH at the start of SD, and falls through VDDM to 0 between the end of SD and the start of PD. PB's gate rises from 0 through VDDM to VDDH at the start of PU, falls to VDDM at the start of PD and to 0 before SU.
 
 Ports
 -----
@@ -62,9 +128,9 @@ Ports
    * - ``vddh``, ``vddm``, ``vddl``, ``vss``
      - vdd, vdd / 2, 1.2 V * vdd / 6.6, 0
      - rails
-   * - ``p_in``, ``ky_in``, ``na_sh_in``, ``pb_sh_in``
+   * - ``p_in``, ``ky_in``, ``na_sh_in``, ``na_kh_in``, ``pb_sh_in``, ``pb_kh_in``
      - VDDM..VDDH
-     - MP1, KY and the VDDH switches of the three-level drivers
+     - MP1, KY, and the VDDH switches and h keepers of the three-level drivers
    * - ``n_in``, ``kx_in``, ``nbs_in``, ``pas_in``, ``na_sl_in``, ``pb_sl_in``
      - 0..VDDM
      - MN1, KX, the NB and PA sinks, and the lower switches of the three-level drivers
@@ -77,12 +143,12 @@ The reference has ``out``, ``vddh``, ``vddm``, ``vss``, ``p_in``, ``n_in``, ``kx
 Phases
 ------
 
-A period of 125 ns starts with share-up (SU, 4.231 ns of PA gate at tt), then a dead time of 0.5 ns, then pull-up (PU). Share-down (SD, 3.408 ns) starts half a period less one dead time after the rising edge, and pull-down (PD) follows it after one dead time. KX turns on 1 ns after MP1 and is released as MN1 turns on. KY turns on 1 ns after MN1 and is released as MP1 turns on. The reference's keepers take the same releases but turn on 6 ns after its switches, so that out has passed VDDM. ``estack/pulse.py`` builds the phase sources from the ``timing`` table of the sizing and refuses sources whose edges overlap or leave the period.
+A period of 125 ns starts with share-up (SU, 4.381 ns of PA gate at tt), then a dead time of 0.5 ns, then pull-up (PU). Share-down (SD, 3.632 ns) starts half a period less one dead time after the rising edge, and pull-down (PD) follows it after one dead time. KX turns on 1 ns after MP1 and is released as MN1 turns on. KY turns on 1 ns after MN1 and is released as MP1 turns on. The reference's keepers take the same releases but turn on 6 ns after its switches, so that out has passed VDDM. MN1 is switched off 0.7 ns before the next period. ``estack/pulse.py`` builds the phase sources from the ``timing`` table of the sizing and refuses a source whose edges overlap or leave the period at either end of the delay-line range that the bench accepts, 0.8 to 1.4.
 
 The pulse bench
 ---------------
 
-``benches/powering8m/pulse.sp`` drives the unit and the reference from the same phase sources onto equal loads. The load is ``load.cp`` of the design's configuration (2.5 pF in ``designs/powering8m.toml``), and the crowbar figure is taken against the same Cp. Each design's bench is written to ``benches/NAME/pulse.sp`` from the shared template ``benches/pulse.sp.j2``. Each cell has rail sources of its own, all from ``{vdd}``. The run starts at the end of pull-down with s at the fraction of vdd that the sizing gives (0.534) and x, y, m and n at their kept levels, runs four periods, keeps the last three and measures the last. Its figures are listed below. The measurements are jinja2 macros in ``benches/measure.j2``, and ``tests/test_pulse_measure.py`` holds each of them to a hand calculation on a stand-in deck.
+``benches/powering8m/pulse.sp`` drives the unit and the reference from the same phase sources onto equal loads. The load is ``load.cp`` of the design's configuration (2.5 pF in ``designs/powering8m.toml``), and the crowbar figure is taken against the same Cp. Each design's bench is written to ``benches/NAME/pulse.sp`` from the shared template ``benches/pulse.sp.j2``. Each cell has rail sources of its own, all from ``{vdd}``. The run starts at the end of pull-down with s at the fraction of vdd that the sizing gives (0.537) and x, y, m and n at their kept levels, runs four periods, keeps the last three and measures the last. A ``dl`` outside 0.8 to 1.4 stops the run with an error line. Its figures are listed below. The measurements are jinja2 macros in ``benches/measure.j2``, and ``tests/test_pulse_measure.py`` holds each of them to a hand calculation on a stand-in deck.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +159,10 @@ The pulse bench
      - 10-90 % edges of the unit and the reference in the last period
    * - ``out_high_v``, ``out_low_v``
      - out at the end of PU and of PD
-   * - ``v1_v``, ``v2_v``, ``s_min_v``, ``s_max_v``
-     - s after SD, out after SU, and the range of s
+   * - ``v1_v``, ``s_min_v``, ``s_max_v``
+     - s after SD and the range of s
+   * - ``v2_v``
+     - out when MP1 is switched on, where ``p_in`` crosses the middle of its swing
    * - ``RAIL_net_pc``, ``RAIL_drawn_pc``, ``RAIL_return_pc``
      - net charge per cycle, charge without returns and net charge taken back, for vddh, vddm and vddl of the unit and ``ref_vddh``, ``ref_vddm`` of the reference
    * - ``power_uw``, ``ref_power_uw``, ``power_ratio``
@@ -110,9 +178,9 @@ The pulse bench
    * - ``well_forward_v``, ``well_NET_v``, ``mn2_well_forward_v``
      - worst forward bias of any well of the unit that is not on a rail, each such well, and MN2's bulk against out and x
    * - ``kx_out_v``, ``ky_out_v``, ``ref_kx_out_v``, ``ref_ky_out_v``
-     - out when each keeper turns on
+     - out when each keeper is switched, where its input crosses the middle of its swing (``kx_in`` and ``kxr_in`` rising, ``ky_in`` and ``kyr_in`` falling); each ``NAME_at_s`` gives the instant
 
-The bench prints no ``ls_delay_ns``, because the level shifters do not exist yet, so the stretch row ``ls_delay`` reads "not measured". The kit's ``ids`` of a PSP device carries no sign, so the crowbar counts a path only while its first node is the higher one. The crowbar probes devices by their schematic names, which an extracted netlist renumbers, so the bench runs on the schematic only until that is solved (``estack:pulse:extracted``).
+The bench prints no ``ls_delay_ns``, because the level shifters do not exist yet, so the stretch row ``ls_delay`` reads "not measured". The kit's ``ids`` of a PSP device carries no sign, so the crowbar counts a path only while its first node is the higher one. The crowbar probes devices by their schematic names, which an extracted netlist renumbers, so the bench runs on the schematic only until that is solved (``estack:extract``).
 
 You run one bench over corners while you design with
 
@@ -163,292 +231,143 @@ On this route ``--at`` can set ``temp``, ``vdd`` and ``dl``, one value each, for
 Results on the schematic
 ------------------------
 
-The sized point of ``estack size`` was run through ``signoff run signoff/powering8m.toml`` with the bench at four periods, called the sizing run. Its spans over the 18 points of the locked rows are below. Rise and fall hold ts and td at their tt values (dl = 1).
+The figures below come from ``signoff run signoff/powering8m.toml`` on the schematics of commit 12ca5b5, called the repair run, with the bench at four periods and ``dl = 1``. The sizing run column is the same command on the sizing of the release before it, whose drivers and wells the schematic review found at fault (Design review, Findings on the power core's schematic).
 
-.. list-table:: Sizing run, 18 points
+.. list-table:: Spans over the 18 points of the locked rows
    :header-rows: 1
 
    * - Figure
-     - Span
+     - Sizing run
+     - Repair run
      - Limit
    * - rise, fall
      - 6.02 to 7.25 ns, 5.33 to 6.36 ns
+     - 6.12 to 7.27 ns, 5.51 to 6.44 ns
      - 10 ns
    * - power ratio
      - 0.643 to 0.664
+     - 0.642 to 0.658
      - 0.85 (0.75 stretch)
    * - crowbar, over 30 samples at tt
      - 0.25 to 0.53 %, 0.37 to 0.40 %
+     - 0.32 to 0.68 %, 0.48 to 0.52 %
      - 2 %
    * - settle
      - 0.001 to 0.72 %
+     - 0.04 to 0.32 %
      - 1 %
    * - gate, drain and bulk voltage
      - 3.23 to 3.58 V, 3.25 to 3.61 V, 3.39 to 3.78 V
+     - 3.27 to 3.64 V, 3.27 to 3.64 V, 3.24 to 3.59 V
+     - 3.3 V
+   * - gate, drain and bulk voltage at 6.27 V
+     - 3.25, 3.29 and 3.44 V
+     - 3.29, 3.28 and 3.26 V
      - 3.3 V
    * - charge returned into VDDH, VDDM, VDDL
+     - 0 pC at every point
      - 0 pC at every point
      - 0 pC
    * - worst forward-biased well, MN2's well
      - 1.04 to 1.22 V, 0.33 to 0.37 V
+     - 0.27 to 0.37 V, 0.001 V
      - 0.4 V
    * - stack bench, charge returned into VDDM
      - 0.12 to 0.17 %
+     - 0 to 0.11 %
      - 1 %
 
-Against the hand point, the rise at ss fell from 8.86 ns to 7.25 ns and the fall from 7.55 ns to 6.36 ns, while the worst power ratio rose from 0.656 to 0.664, the crowbar from 0.52 % to 0.53 %, the settle figure from 0.58 % to 0.72 % and MN2's well from 0.366 V to 0.367 V. The stack bench, which returned no charge into VDDM with the hand widths, now returns 0.17 % of Cp VDDH at tt through KY, because y is larger with the wider MP1 and MP2. The C1 fault is now caught (0.863 against 0.85 at ff, 70 °C, 6.27 V), and VDDL no longer takes charge back at 70 °C.
+The driver repair costs nothing in power: the worst ratio falls from 0.664 to 0.658, mostly because the share-down time grew from 3.41 to 3.63 ns when ``estack size --keep`` set the times again around the kept widths. The crowbar charge rises to 0.68 % at ff, 0 °C, 6.93 V, still a third of its limit. The gate and drain figures rise by 0.03 to 0.05 V at 6.6 and 6.93 V, because the three-level drivers' midpoints now move more slowly than before, and the bulk figure falls by 0.19 V with MN2's well on x.
 
-The tables that follow are the power-core run of the hand point.
-
-The figures below come from one ``signoff run signoff/powering8m.toml`` of the power core on its schematics, called the power-core run (the release that added the core, before its own rows were given the six temperature and supply points). The nominal columns are the corners' own points, and the last column spans the 18 points of the locked rows (tt, ss and ff at 0 and 70 °C and 6.27, 6.6 and 6.93 V). No shifter energy is charged, because the phase sources are ideal. Charging the study's 0.2 pJ per shifter edge (32 edges of the unit, 8 of the reference) would raise the ratio at tt from 0.632 to about 0.68.
-
-.. list-table:: Pulse bench on the schematic, ``signoff run signoff/powering8m.toml``, power-core run
+.. list-table:: Nominal points, repair run
    :header-rows: 1
 
    * - Figure
      - tt, 27 °C, 6.6 V
      - ss, 70 °C, 6.27 V
-     - ff, 0 °C, 6.6 V
      - ff, 0 °C, 6.93 V
-     - 18 points
-   * - V1 (s after SD)
-     - 3.63 V
-     - 3.47 V
-     - 3.61 V
-     - 3.79 V
-     - 3.44 V to 3.83 V
-   * - V2 (out after SU)
-     - 2.77 V
-     - 2.40 V
-     - 2.83 V
-     - 2.99 V
-     - 2.40 V to 2.99 V
-   * - s min
-     - 3.03 V
-     - 2.99 V
-     - 2.94 V
-     - 3.08 V
-     - 2.81 V to 3.28 V
-   * - s max
-     - 3.63 V
-     - 3.47 V
-     - 3.62 V
-     - 3.80 V
-     - 3.45 V to 3.83 V
-   * - rise
-     - 7.14 ns
-     - 8.87 ns
-     - 6.37 ns
-     - 6.22 ns
-     - 6.22 ns to 8.87 ns
-   * - fall
-     - 6.84 ns
-     - 7.55 ns
-     - 6.52 ns
-     - 6.50 ns
-     - 6.50 ns to 7.55 ns
-   * - reference rise
-     - 7.51 ns
-     - 10.28 ns
-     - 6.07 ns
-     - 5.77 ns
-     - 5.77 ns to 10.28 ns
-   * - reference fall
-     - 6.72 ns
-     - 8.84 ns
-     - 5.56 ns
-     - 5.38 ns
-     - 5.38 ns to 8.84 ns
-   * - unit power
-     - 576.0 uW
-     - 537.5 uW
-     - 576.7 uW
-     - 636.5 uW
-     - 518.2 uW to 648.3 uW
-   * - reference power
-     - 910.8 uW
-     - 818.8 uW
-     - 914.0 uW
-     - 1009.0 uW
-     - 818.8 uW to 1009.0 uW
-   * - power ratio
-     - 0.632
-     - 0.656
-     - 0.631
-     - 0.631
-     - 0.628 to 0.656
-   * - VDDH net charge
-     - 10.84 pC
-     - 10.66 pC
-     - 10.85 pC
-     - 11.40 pC
-     - 10.27 pC to 11.63 pC
-   * - VDDM net charge
-     - 0.117 pC
-     - 0.110 pC
-     - 0.092 pC
-     - 0.096 pC
-     - 0.058 pC to 0.162 pC
-   * - VDDM charge without returns
-     - 2.17 pC
-     - 1.90 pC
-     - 2.26 pC
-     - 2.42 pC
-     - 1.90 pC to 2.42 pC
-   * - VDDL net charge
-     - 0.050 pC
-     - -0.090 pC
-     - 0.162 pC
-     - 0.187 pC
-     - -0.090 pC to 0.187 pC
-   * - VDDL charge without returns
-     - 0.33 pC
-     - 0.15 pC
-     - 0.45 pC
-     - 0.50 pC
-     - 0.15 pC to 0.50 pC
-   * - reference VDDH net charge
-     - 17.25 pC
-     - 16.32 pC
-     - 17.31 pC
-     - 18.20 pC
-     - 16.32 pC to 18.20 pC
-   * - reference VDDM net charge
-     - -0.183 pC
-     - -0.152 pC
-     - -0.203 pC
-     - -0.221 pC
-     - -0.221 pC to -0.152 pC
-   * - crowbar
-     - 0.38 %
-     - 0.24 %
-     - 0.49 %
-     - 0.52 %
-     - 0.24 % to 0.52 %
-   * - settle_pct
-     - 0.03 %
-     - 0.58 %
-     - 0.35 %
-     - 0.46 %
-     - 0.01 % to 0.58 %
-   * - worst gate figure
-     - 3.40 V
-     - 3.23 V
-     - 3.40 V
-     - 3.57 V
-     - 3.23 V to 3.58 V
-   * - worst Vds
-     - 3.42 V
-     - 3.29 V
-     - 3.41 V
-     - 3.57 V
-     - 3.25 V to 3.61 V
-   * - worst Vgb
-     - 3.58 V
-     - 3.42 V
-     - 3.57 V
-     - 3.73 V
-     - 3.39 V to 3.77 V
-   * - worst well forward bias
-     - 1.17 V
-     - 1.05 V
-     - 1.20 V
-     - 1.24 V
-     - 1.05 V to 1.25 V
-   * - MN2 bulk forward bias
-     - 0.36 V
-     - 0.37 V
-     - 0.34 V
-     - 0.34 V
-     - 0.33 V to 0.38 V
-   * - reference worst gate figure
-     - 4.97 V
-     - 4.83 V
-     - 4.93 V
-     - 5.07 V
-     - 4.78 V to 5.16 V
-   * - reference worst Vds
-     - 5.74 V
-     - 5.46 V
-     - 5.73 V
-     - 5.99 V
-     - 5.46 V to 6.00 V
-   * - reference worst Vgb
-     - 4.74 V
-     - 4.65 V
-     - 4.71 V
-     - 4.80 V
-     - 4.60 V to 4.87 V
-   * - out at KX on
-     - 3.92 V
-     - 3.25 V
-     - 4.24 V
-     - 4.55 V
-     - 3.25 V to 4.55 V
-   * - out at KY on
-     - 1.90 V
-     - 2.40 V
-     - 1.49 V
-     - 1.48 V
-     - 1.48 V to 2.44 V
-   * - reference out at KX on
-     - 4.73 V
-     - 3.27 V
-     - 5.68 V
-     - 6.18 V
-     - 3.27 V to 6.18 V
-   * - reference out at KY on
-     - 1.41 V
-     - 2.51 V
-     - 0.62 V
-     - 0.54 V
-     - 0.54 V to 2.51 V
+   * - V1 (s after SD), V2 (out as MP1 turns on)
+     - 3.55 V, 2.97 V
+     - 3.36 V, 2.67 V
+     - 3.74 V, 3.15 V
+   * - s min, s max
+     - 3.03 V, 3.55 V
+     - 2.93 V, 3.36 V
+     - 3.12 V, 3.75 V
+   * - rise, fall; reference rise, fall
+     - 6.51, 5.78; 6.44, 5.38 ns
+     - 7.27, 6.44; 8.81, 7.08 ns
+     - 6.12, 5.51; 4.94, 4.30 ns
+   * - unit power, reference power, ratio
+     - 591.2 uW, 917.4 uW, 0.644
+     - 542.6 uW, 824.2 uW, 0.658
+     - 663.7 uW, 1017.3 uW, 0.652
+   * - VDDH, VDDM, VDDL net charge
+     - 10.83, 0.54, 0.53 pC
+     - 10.52, 0.53, 0.22 pC
+     - 11.52, 0.59, 0.86 pC
+   * - VDDM, VDDL charge without returns
+     - 2.64, 0.94 pC
+     - 2.32, 0.59 pC
+     - 3.00, 1.33 pC
+   * - reference VDDH, VDDM net charge
+     - 17.38, -0.23 pC
+     - 16.43, -0.18 pC
+     - 18.35, -0.28 pC
+   * - crowbar, settle
+     - 0.50 %, 0.12 %
+     - 0.32 %, 0.20 %
+     - 0.68 %, 0.26 %
+   * - out at KX on, at KY on
+     - 4.17 V, 2.43 V
+     - 3.48 V, 2.80 V
+     - 4.82 V, 2.15 V
+   * - reference out at KX on, at KY on
+     - 5.07 V, 0.81 V
+     - 3.52 V, 1.97 V
+     - 6.42 V, 0.23 V
+   * - worst well, MN2's well
+     - 0.29 V, 0.001 V
+     - 0.28 V, 0.001 V
+     - 0.37 V, 0.001 V
+   * - reference gate, drain, bulk voltage
+     - 3.42, 5.73, 3.36 V
+     - 3.26, 5.46, 3.20 V
+     - 3.56, 5.97, 3.51 V
 
-The worst devices are named by the bench's ``echo`` lines.
+The worst device at each supply, over its six points of temperature and corner, is named by the bench's ``echo`` lines.
 
-.. list-table:: Worst devices, power-core run
+.. list-table:: Worst devices by supply, repair run
    :header-rows: 1
 
-   * - Point
+   * - VDDH
      - Gate figure
-     - Vds
-     - Vgb
+     - Drain figure
+     - Bulk figure
      - Well
-     - Reference gate, Vds, Vgb
-   * - tt, 27 °C, 6.6 V
-     - NC of PB's driver
-     - NL of NA's driver
-     - MN2
-     - h of NA's driver
-     - MB1, MP2, MB1
-   * - ss, 70 °C, 6.27 V
-     - KN
-     - NL of NA's driver
-     - MN2
-     - h of NA's driver
-     - MB2, MP2, MB1
-   * - ff, 0 °C, 6.6 V
-     - QH of PB's driver
-     - NL of NA's driver
-     - MN2
-     - h of NA's driver
-     - MB1, MP2, MB1
-   * - ff, 0 °C, 6.93 V
-     - NC of PB's driver
-     - PC of PB's driver
-     - MN2
-     - h of NA's driver
-     - MB1, MP2, MB1
+   * - 6.27 V
+     - 3.291 V, PH of PB's driver (ss, 70 °C)
+     - 3.285 V, NL of NA's driver (ff, 70 °C)
+     - 3.260 V, NC of PB's driver (ss, 0 °C)
+     - 0.315 V, PA's n-well (ff, 70 °C)
+   * - 6.6 V
+     - 3.460 V, PH of NA's driver (ff, 70 °C)
+     - 3.461 V, PH of NA's driver (ff, 70 °C)
+     - 3.425 V, NC of PB's driver (ss, 0 °C)
+     - 0.329 V, PA's n-well (ff, 70 °C)
+   * - 6.93 V
+     - 3.641 V, PH of NA's driver (ff, 70 °C)
+     - 3.641 V, PH of NA's driver (ff, 70 °C)
+     - 3.587 V, NC of PB's driver (ss, 70 °C)
+     - 0.373 V, PB's n-well (ff, 0 °C)
 
 What these figures mean for the rows:
 
-- The rise, fall, power, crowbar and settle rows hold on the schematic at every point, and they stay open until the unit is drawn. The ss rise of 8.86 ns holds ts and td at their tt values. With the offsets scaled by the delay chain's 1.291 at ss, the rise is 9.51 ns (``doc/side_runs.rst``).
-- The gate and drain figures sit at 3.40 to 3.45 V at 6.6 V, in the three-level drivers and KN, and at 3.57 to 3.61 V at 6.93 V. They meet 3.3 V only at 6.27 V.
-- Vgb misses at every point because MN2's gate is at VDDM while its self-biased p-well dips to -0.28 V when x falls.
-- VDDL takes charge back at every 70 °C point (up to 0.090 pC at ss, 6.27 V). The upper-cascode controls of the three-level drivers discharge from VDDM into VDDL. Narrowing their inverters to a quarter only lowered the return at ss, 70 °C, 6.27 V to 0.037 pC, so the design stays as sized.
-- The worst forward-biased well is node h of NA's three-level driver, the n-well of PC and QH, at 1.06 to 1.25 V. When KH pulls h to VDDM at the end of SD, NA's gate is still at VDDH, and PC's drain junction conducts. NA's and PB's self-biased wells reach 0.94 and 0.88 V at tt when their gates step. MN2's p-well stays at 0.33 to 0.38 V.
-- The reference returns 0.15 to 0.22 pC per cycle into VDDM, the charge of its node y, which the power figure counts as no credit. Its own cascode devices see up to 6.0 V (MP2) and its MB1 up to 5.2 V, which is printed and not judged.
+- The rise, fall, power, crowbar, settle, return and well rows hold on the schematic at every point, and they stay open until the unit is drawn.
+- The three own rows at 6.27 V hold, with 9, 15 and 40 mV to spare. Each figure comes from a kick on a kept node: h of PB's driver sags while PB's gate charges at the start of PU, l of NA's driver is lifted when NA's gate steps to VDDH, and l of PB's driver is pulled below 0 when its NL turns off at the start of PU.
+- At 6.6 and 6.93 V the gate and drain figures sit 0.16 and 0.34 V above the rating, which is the static split plus the same kicks, and the soa rows are out of reach there (Design review, Attempts on the 6.6 V figures).
+- The reference's cascodes see up to 6.0 V (MP2), which is printed and not judged.
 
-The C1 fault (``c1_tenth``) gives a power ratio of at most 0.841, so it escapes the 0.85 row on the schematic, and the MN2 fault (``cascode_tenth``) gives a fall of 15.0 to 22.1 ns and is caught. With MN2's bulk on x (``well_on_x``) the forward bias stays below 0.001 V, because x never rises above out in this cycle.
+All seven faults are caught: ``c1_tenth`` by the power row (0.879 at ff, 70 °C, 6.93 V), ``cascode_tenth`` by the fall row (14.1 to 21.3 ns), ``well_on_out`` by MN2's well row (1.72 to 1.89 V), ``keeper_early`` by the stack bench's VDDM row, and the three layout faults by LVS, DRC and the ring check.
 
-One schematic pulse run takes 16 to 19 s on one thread at ss. The whole sign-off, with 51 pulse runs and seven faults, took 8 min 38 s on eight shared cores (29 min of CPU time). The whole ``.ci/run`` on a clean clone of commit af46d08, pinned to two cores with an empty HOME, took 1077 s, of which the spec check took 432 s and the faults 623 s.
+One schematic pulse run takes about 20 s on one thread at ss. The repair run, with 51 pulse runs and seven faults, took 11 min 8 s on eight shared cores (44 min of CPU time).

@@ -300,3 +300,8 @@ What was not run
 - Source edges scaled together with ``dl``, and any run that combines a scaled line with slower edges.
 - Mismatch samples, and the resistor corner of the specification (``res = "wcs"`` or ``"bcs"``), which the runner does not load. The netlists hold no resistors.
 - Weaker stack drive or share drive inverters.
+
+Crossings and attempts of the repair
+------------------------------------
+
+``benches/side/review_runs.py crossings`` runs the pulse bench at the crossings of the schematic review, and ``benches/side/review_runs.py attempts`` runs it at the six 6.27 V and the six 6.6 V points for the design as sized and for each attempt on the 6.6 V device figures, applied as width changes to a copy of ``build/netlist/powering8m.spice``. Each prints a row per run with the worst devices it names and, for the attempts, the worst figures at each supply. Its run folders are under ``build/side/review_runs/``, and its results are in the design review (sections Crossings of the repaired core and Attempts on the 6.6 V figures). The earlier runs on this page were made on the hand sizing and on the first sizing, with the drivers and wells of those releases.

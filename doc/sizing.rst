@@ -9,9 +9,11 @@ Sizing the power core
    make netlist
    estack bench powering8m --corners tt --at temp=27 --at vdd=6.6 --at dl=1 --mc 0
 
+``estack size designs/powering8m.toml --keep`` keeps the eight switch widths and C1 of the design's present ``sizing.json``, optimises only the share, dead and sink times around them, and rebuilds every other device, the reference and the predictions at that point. You use it when a change to the blocks or the model must not move the drawn switches. A sizing that lacks one of the kept values is refused with the file and the key, and nothing is written.
+
 The command prints the progress of each optimiser start, the sized widths against the starting point, the predicted figures per corner point, whether the worst predicted ratio with the shifters meets the design's power target, the energy over a sweep of C1 and the constraints that are within 2 % of their limit. The power target is printed against the objective and is not a constraint, so a design that misses it is still sized and written. A configuration that can't be read stops it before anything is written, with the file and the key at fault. A sized point that breaks a constraint after rounding is printed, and nothing is written. ``--seed`` (8) and ``--starts`` (6) set the optimiser's starts, and ``--workers`` sets how many characterisation runs go side by side.
 
-Every other device of the core starts from ``estack/base.json``, the power core's hand sizing at 2.5 pF, scaled to the design's load with a floor of 0.5 um (7 um a side for cap_cmim). The drivers of MP1, MN1, NA, PB, NB and PA keep their ratio to the switch that they drive. The keepers, the well-bias pairs and the control inverters of the three-level drivers keep their scaled widths.
+Every other device of the core starts from ``estack/base.json``, the power core's hand sizing at 2.5 pF, scaled to the design's load with a floor of 0.5 um (7 um a side for cap_cmim). The drivers of MP1, MN1, NA, PB, NB and PA keep their ratio to the switch that they drive, and so do the eight stack devices of each three-level driver (PH, KH, PS, QH, PC, NC, NL and KL). The keepers, the well-bias devices and the control inverters of the three-level drivers keep their scaled widths.
 
 Characterisation
 ----------------
@@ -52,7 +54,7 @@ Characterisation
    * - ``pull_up``, ``pull_down``
      - MP1 with MP2, and MN1 with MN2, moving out on Cp from the level a share leaves to 90 % or 10 % of VDDH
    * - ``share_down``, ``share_up``
-     - NB with NA, and PA with PB, sharing out with a storage node of 5 Cp, each device's well on its source as its self-bias pair holds it
+     - NB with NA, and PA with PB, sharing out with a storage node of 5 Cp, NB's and PA's wells on their higher diffusion as their self-bias pairs hold them, and NA's and PB's wells on VDDM, where the midpoints of their drivers hold them during the share
    * - ``classd_pull_up``, ``classd_pull_down``
      - the reference's pairs, over the full swing
    * - ``driver_pmos``, ``driver_nmos``
@@ -60,7 +62,7 @@ Characterisation
    * - delay line
      - stage delay of a chain of sg13_hv inverters on 0..VDDM against tt
 
-Each pair is run at three width pairs and fitted to R = r1 / W1 + r2 / W2 in Ohm um, and a fourth run at twice the base width is held out of the fit. For powering8m the held-out runs land within 0.7 % of the fit for the PMOS pulls and share-down, 3.1 to 3.4 % for share-up and 3.2 to 4.5 % for the NMOS pulls. At 200 fF, where the fit runs at single fingers of 0.8 um, the NMOS pulls are 6.4 to 7.1 % out, and the cause was not checked. The effective resistances are about 1.8 times the operating-point values of the plan for the stack pairs, so an edge predicted from operating points would be far too fast.
+Each pair is run at three width pairs and fitted to R = r1 / W1 + r2 / W2 in Ohm um, and a fourth run at twice the base width is held out of the fit. For powering8m the held-out runs land within 0.8 % of the fit for the PMOS pulls and share-down, 2.3 to 2.5 % for share-up and 3.3 to 4.5 % for the NMOS pulls. At 200 fF, where the fit runs at single fingers of 0.8 um, the NMOS pulls are 6.4 to 7.1 % out, and the cause was not checked. The effective resistances are about 1.8 times the operating-point values of the plan for the stack pairs, so an edge predicted from operating points would be far too fast.
 
 .. list-table:: Fits of powering8m at tt (kOhm um, first device, second device)
    :header-rows: 1
@@ -75,11 +77,11 @@ Each pair is run at three width pairs and fitted to R = r1 / W1 + r2 / W2 in Ohm
      - 3.50
      - 3.59
    * - share_down (NB, NA)
-     - 9.59
-     - 3.48
+     - 10.15
+     - 3.58
    * - share_up (PA, PB)
-     - 20.60
-     - 6.18
+     - 21.10
+     - 6.98
 
 The delay line runs 1.291 times slower at ss and 0.816 times as long at ff than at tt.
 
@@ -95,14 +97,14 @@ The loss model
 
 Because every stage is affine in the start level of s, two evaluations of one cycle give the settled s, V1 and V2. The 10-90 % rise and fall are the first crossings of 10 % and 90 % of VDDH in the chain.
 
-The four losses enter as follows. The switch resistance sets the level that each share reaches in ts and the edges. The gate and junction capacitance of every device is charged once a cycle from the rail its driver sits on: MP1, KY and the upper half of the three-level drivers from VDDH, MN1, KX, NB, PA and the lower half from VDDM. The middle control inverters of the three-level drivers charge from VDDM and discharge into VDDL twice a cycle. The NB and PA gates fall through the vss sink for the sink pulse plus one edge time, and VDDL then finishes them to its level, drawing charge when the sink went below VDDL and taking it back when it stopped above. The shifters, which the bench does not have yet, are charged at the study's 0.2 pJ per edge, 32 edges for the unit and 8 for the reference, and only in the ratio that the optimiser minimises. The charging loss of C1 is the energy that the shares leave behind, because out starts PU from V2 and PD from V1.
+The four losses enter as follows. The switch resistance sets the level that each share reaches in ts and the edges. The gate and junction capacitance of every device is charged once a cycle from the rail its driver sits on: MP1, KY and the upper half of the three-level drivers, with the gates of PH, PS and KH, from VDDH, MN1, KX, NB, PA and the lower half from VDDM. The driven gate of each three-level driver also carries the gates of QH and KL. The middle control inverters of the three-level drivers charge from VDDM and discharge into VDDL twice a cycle. The NB and PA gates fall through the vss sink for the sink pulse plus one edge time, and VDDL then finishes them to its level, drawing charge when the sink went below VDDL and taking it back when it stopped above. The shifters, which the bench does not have yet, are charged at the study's 0.2 pJ per edge, 32 edges for the unit and 8 for the reference, and only in the ratio that the optimiser minimises. The charging loss of C1 is the energy that the shares leave behind, because out starts PU from V2 and PD from V1.
 
 Each rail's net charge counts only when it is drawn, as on the bench. The reference is sized so that its tt edges equal the unit's, with the ratio MP2 / MP1 and MN2 / MN1 of the base, and its charges are counted the same way.
 
 The optimum
 -----------
 
-scipy's SLSQP minimises the largest power ratio over the three points, in the epigraph form, from the base point and five more starts drawn with the fixed seed. Every variable lives on a log scale between its bounds: 0.3 to 3 times the base width for each switch, 1 to 20 Cp for C1, 0.3 ns up to 8 ns times the target edge over 10 ns for the share times, the edge time to 1.5 ns for the dead time and 0.15 to 0.8 ns for the sink pulse. During the search every constraint keeps a margin of 2 % of its limit (0.02 pC for the rail charges), so that rounding the widths to 0.5 um and the fingers to 0.05 um keeps the limits. The best start that meets every constraint wins.
+scipy's SLSQP minimises the largest power ratio over the three points, in the epigraph form, from the base point and five more starts drawn with the fixed seed. Every variable lives on a log scale between its bounds: 0.3 to 3 times the base width for each switch, 1 to 20 Cp for C1, 0.3 ns up to 8 ns times the target edge over 10 ns for the share times, the edge time to 1.5 ns for the dead time and 0.15 to 0.8 ns for the sink pulse. During the search every constraint keeps a margin of 2 % of its limit (0.02 pC for the rail charges), so that rounding the widths to 0.5 um and the fingers to 0.05 um keeps the limits. The best start that meets every constraint wins. With ``--keep`` the switches and C1 are held, the search starts from the kept times, and because the kept widths are on their grid already, it rounds the drivers as the written sizing will and keeps no margin.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +127,15 @@ scipy's SLSQP minimises the largest power ratio over the three points, in the ep
      - a third of its width
    * - net charge of VDDH, VDDM and VDDL at every point
      - 0 or more
-   * - edges of every phase source
+   * - edges of every phase source, with the offsets scaled by 0.8 and by 1.4
      - one edge time apart, inside the period
 
-For a design with a sign-off configuration, the output stack must also draw in its floorplan. MN2's fingers are made fewer and wider until MB1 and MB2 fit beside its gate strip. stim15m's stack does not draw at 0.5 um bulk switches, and it is not drawn in this release, so the command only notes it.
+For a design with a sign-off configuration, the output stack must also draw in its floorplan, and MN2's fingers are made fewer and wider until it does. stim15m's stack does not draw at its sizes, and it is not drawn in this release, so the command only notes it.
 
 Results for powering8m
 ----------------------
 
-The figures below come from ``estack size designs/powering8m.toml`` (seed 8, all six starts reach the same point) and from the pulse bench on the sized schematics, run as ``estack bench powering8m --corners C --at temp=T --at vdd=V --at dl=D --mc 0`` at the three points with the delay line's ratio D, called the sizing runs. The hand columns are the same three bench runs on the schematics of the power core release, with the bench at four periods.
+The figures in this section are those of the first sizing, before the repair described in the next section. They come from ``estack size designs/powering8m.toml`` (seed 8, all six starts reach the same point) and from the pulse bench on the sized schematics, run as ``estack bench powering8m --corners C --at temp=T --at vdd=V --at dl=D --mc 0`` at the three points with the delay line's ratio D, called the sizing runs. The hand columns are the same three bench runs on the schematics of the power core release, with the bench at four periods.
 
 .. list-table:: Sized point against the hand point
    :header-rows: 1
@@ -234,12 +236,23 @@ The sweep below holds every other value at the optimum. In this model the energy
      - 8.80
      - 16170
 
+After the repair the same sweep, printed by ``estack size designs/powering8m.toml --keep``, gives 76.9, 74.6, 73.3, 72.6, 71.9 and 71.4 pJ at tt for the same six values of C1, with a worst ratio with shifters of 0.743, 0.720, 0.708, 0.700, 0.695 and 0.691, so the model's optimum is still the largest C1 that fits.
+
+Repair of the drivers and wells
+-------------------------------
+
+The schematic review moved MN2's p-well to x, took the bulk switches MB1 and MB2 away, rebuilt the three-level drivers and put NA's and PB's wells on their drivers' midpoints (Design review, Findings on the power core's schematic). The base and the model follow: the drivers gained PS, KL as an NMOS on the output and KH's own control, whose gates and junctions the model charges, and the share-pair decks put NA's and PB's wells on VDDM.
+
+A full ``estack size designs/powering8m.toml`` on the repaired blocks moved the switches to MP1 36.8, MP2 63.7, NB 210, PB 15.6 and PA 125 um and the share-down time to 2.80 ns, at a predicted worst ratio of 0.667. On the bench that point gave 0.661 to 0.705 over the 18 points and a settle figure of 1.05 % at ff, 0 °C, 6.93 V, against 0.643 to 0.664 for the sizing before it. The model puts V2 0.43 V above the bench at ss (2.76 against 2.33 V), because it starts the share-up at PA's phase edge, while the sink takes PA's 110 um gate down about 0.7 ns later and PB's gate leaves 0 at the end of the share, so a narrower PB costs more on the bench than the model expects. The switch widths and C1 of the previous sizing were therefore kept with ``estack size designs/powering8m.toml --keep``, which set the times again to share-up 4.381 ns, share-down 3.632 ns and sink 0.507 ns around them. On the bench that point gives 0.642 to 0.658 (Power core of powering8m, Results on the schematic). stim15m was kept the same way.
+
+The repaired drivers also move the model's VDDL balance. The larger PC of each driver (6 and 8 um against 4 and 3.5 um) discharges more gate into VDDL, so the model finds no sink pulse at the old times that keeps both VDDL's net charge at ss at 0 or more and the sunk NB and PA gates within 3.3 V of s at ff. On the bench VDDL draws 0.22 pC at ss, 70 °C, 6.27 V, so the model's VDDL is 0.2 pC pessimistic there, as it was before the repair (0.02 pC predicted against 0.19 pC simulated).
+
 Prediction against ngspice
 --------------------------
 
-The model leaves out the shifters, as the bench does, in the columns below. Errors are the prediction less the simulation, over the simulation.
+The model leaves out the shifters, as the bench does, in the columns below. The bench runs are the repair runs of ``benches/side/review_runs.py crossings`` at the corners' own points with the delay line's ratio (1 at tt, 1.291 at ss, 0.816 at ff). Errors are the prediction less the simulation, over the simulation.
 
-.. list-table:: powering8m, sizing runs
+.. list-table:: powering8m, repair runs
    :header-rows: 1
 
    * - Point
@@ -247,41 +260,41 @@ The model leaves out the shifters, as the bench does, in the columns below. Erro
      - rise model / bench (ns)
      - fall model / bench (ns)
    * - tt
-     - 0.639 / 0.646 (-1.0 %)
-     - 6.72 / 6.44 (+4.4 %)
-     - 5.58 / 5.63 (-0.9 %)
+     - 0.652 / 0.644 (+1.2 %)
+     - 6.85 / 6.51 (+5.2 %)
+     - 5.80 / 5.78 (+0.3 %)
    * - ss
-     - 0.634 / 0.640 (-0.8 %)
-     - 8.84 / 8.46 (+4.4 %)
-     - 7.26 / 7.30 (-0.5 %)
+     - 0.648 / 0.638 (+1.5 %)
+     - 9.00 / 8.55 (+5.3 %)
+     - 7.54 / 7.45 (+1.2 %)
    * - ff
-     - 0.644 / 0.654 (-1.6 %)
-     - 5.39 / 5.17 (+4.2 %)
-     - 4.52 / 4.59 (-1.6 %)
+     - 0.657 / 0.654 (+0.5 %)
+     - 5.50 / 5.24 (+4.9 %)
+     - 4.70 / 4.74 (-0.9 %)
 
 The rail charges agree less well than the ratio. The model under-counts VDDH and VDDL and over-counts VDDM, and the errors in energy partly cancel, so the ratio's agreement is not evidence for each loss term on its own.
 
-.. list-table:: powering8m net charge per cycle at tt, model / sizing run (pC)
+.. list-table:: powering8m net charge per cycle at tt, model / repair run (pC)
    :header-rows: 1
 
    * - Rail
      - Unit
      - Reference
    * - VDDH
-     - 9.98 / 10.85 (-8 %)
-     - 16.82 / 17.41 (-3 %)
+     - 10.16 / 10.83 (-6 %)
+     - 16.81 / 17.38 (-3 %)
    * - VDDM
-     - 1.53 / 0.60 (+155 %)
-     - 0.07 / -0.25
+     - 1.61 / 0.54 (+198 %)
+     - 0.07 / -0.23
    * - VDDL
-     - 0.18 / 0.49 (-64 %)
+     - 0.15 / 0.53 (-72 %)
      - none
 
-The largest part of the model's VDDM charge is the NB and PA gates, 0.55 pF of gate and driver junction together, charged from VDDL to VDDM once a cycle, about 1.15 pC. The bench draws 0.60 pC from VDDM in all, so either the gate charge is smaller over that swing than the average of the on and off capacitances, or charge comes back into VDDM from m, n and y that the model does not count. The reference returns 0.25 pC into VDDM on the bench, where the model expects it to draw. Neither was traced further.
+The largest part of the model's VDDM charge is the NB and PA gates, 0.55 pF of gate and driver junction together, charged from VDDL to VDDM once a cycle, about 1.15 pC. The bench draws 0.54 pC from VDDM in all, so either the gate charge is smaller over that swing than the average of the on and off capacitances, or charge comes back into VDDM from m, n, y and the drivers' midpoints that the model does not count. The reference returns 0.23 pC into VDDM on the bench, where the model expects it to draw. Neither was traced further.
 
-stim15m has no sign-off configuration, so ``estack bench stim15m --corners C --at dl=D`` runs its bench through the project's ngspice runner. Its four periods leave s unsettled at 200 fF (``settle_pct`` 3.5, 4.6 and 2.2 %), because the model puts s about 0.1 V too high and C1 is 13 Cp. ``benches/side/settled_pulse.py stim15m`` runs the same bench for twelve periods, where it settles to 0.6, 0.9 and 0.3 %, and those runs are the comparison.
+stim15m has no sign-off configuration, so ``estack bench stim15m --corners C --at dl=D`` runs its bench through the project's ngspice runner. Its four periods left s unsettled at 200 fF at the first sizing (``settle_pct`` 2.2 to 4.6 %), because C1 is 13 Cp, so ``benches/side/settled_pulse.py stim15m`` runs the same bench for twelve periods, where it settles to 0.20, 0.41 and 0.04 %, and those runs are the comparison.
 
-.. list-table:: stim15m, twelve-period runs (four-period runs in brackets)
+.. list-table:: stim15m, twelve-period runs after the repair
    :header-rows: 1
 
    * - Point
@@ -289,29 +302,30 @@ stim15m has no sign-off configuration, so ``estack bench stim15m --corners C --a
      - rise model / bench (ns)
      - fall model / bench (ns)
    * - tt
-     - 0.725 / 0.803 (0.791), -9.7 %
-     - 3.71 / 3.91 (3.89), -5.1 %
-     - 3.73 / 3.46 (3.47), +7.9 %
+     - 0.749 / 0.777, -3.7 %
+     - 3.78 / 3.88, -2.6 %
+     - 3.83 / 3.34, +14.5 %
    * - ss
-     - 0.721 / 0.803 (0.786), -10.2 %
-     - 4.91 / 5.20 (5.17), -5.7 %
-     - 4.88 / 4.55 (4.56), +7.3 %
+     - 0.745 / 0.780, -4.5 %
+     - 5.00 / 5.16, -3.2 %
+     - 5.00 / 4.36, +14.6 %
    * - ff
-     - 0.728 / 0.805 (0.798), -9.5 %
-     - 2.96 / 3.10 (3.09), -4.6 %
-     - 3.00 / 2.77 (2.78), +8.1 %
+     - 0.752 / 0.779, -3.5 %
+     - 3.01 / 3.08, -2.2 %
+     - 3.08 / 2.71, +13.7 %
 
-Every prediction lands within 15 % of ngspice for both designs. The largest error is stim15m's power ratio, about 10 % low. At 200 fF the parts that do not scale with the load weigh more: the midpoint capacitors CM and CN sit at their 7 um floor (0.08 pF each against 0.2 pF of load), and the 0.5 um keepers, well-bias pairs and control inverters carry more junction per um than the 10 um devices that were characterised. The model's VDDH charge is 20 % below the bench's there. The edges of both designs err by 4 to 8 %. The rise is predicted 4 % slow for powering8m and 5 % fast for stim15m, and stim15m's fall is 8 % slow, probably because the NA-only stage is taken to start at NA's phase edge while NA's three-level driver brings its gate to VDDH about 0.5 ns later (seen in a waveform dump of the tt bench of an earlier stim15m sizing).
+Every prediction lands within 15 % of ngspice for both designs, stim15m's fall by the smallest margin. At 200 fF the repaired drivers bring NA's gate to VDDH sooner than the model assumes, so stim15m's fall is now 14 to 15 % slower in the model than on the bench, against 7 to 8 % before the repair. Its ratio is 4 % low (10 % before), because the bench's ratio fell from 0.80 to 0.78 while the model's rose from 0.725 to 0.75 with the drivers' added gates. The rise of powering8m is predicted 5 % slow.
 
 Timing
 ------
 
-With ``devices.json`` in place, ``estack size designs/powering8m.toml`` takes 4.1 s, of which the optimiser takes 3.8 s for 5212 model evaluations, and ``estack size designs/stim15m.toml`` takes 3.3 s (on two cores, ``taskset -c 0,1``, 4.7 s for powering8m). The characterisation takes 48 s for powering8m and 47 s for stim15m on two workers pinned to two cores: 21 s for the nine capacitance, driver and delay-chain runs, of which the delay chains take most, and about 9 s for the 24 pair runs of each point.
+With ``devices.json`` in place, ``estack size designs/powering8m.toml`` takes 4.1 s, of which the optimiser takes 3.8 s for 5212 model evaluations, and ``estack size designs/stim15m.toml`` takes 3.3 s (on two cores, ``taskset -c 0,1``, 4.7 s for powering8m). With ``--keep`` powering8m takes 2.2 s for 2350 model evaluations. The characterisation takes 48 s for powering8m and 47 s for stim15m on two workers pinned to two cores: 21 s for the nine capacitance, driver and delay-chain runs, of which the delay chains take most, and about 9 s for the 24 pair runs of each point.
 
 What is not covered
 -------------------
 
-- The pulse bench starts s at one fraction of VDDH for every corner, the model's s at tt (0.534). With three periods, the sized point's s ended the run between 0.529 and 0.541 of VDDH over the 18 points and was still moving outwards, and the settle row read 1.18 % at ss, 70 °C, 6.27 V. The bench therefore runs four periods. Writing settled node voltages per corner and condition is not built.
+- The model starts each share at its phase edge and leaves out the time that the drivers take to switch NA, NB, PA and PB, so its own optimum can land where the bench loses power, as the repair showed.
+- The pulse bench starts s at one fraction of VDDH for every corner, the model's s at tt (0.534 at the first sizing, 0.537 now). With three periods, the sized point's s ended the run between 0.529 and 0.541 of VDDH over the 18 points and was still moving outwards, and the settle row read 1.18 % at ss, 70 °C, 6.27 V. The bench therefore runs four periods. Writing settled node voltages per corner and condition is not built.
 - The charge per rail is off by up to 2.5 times on VDDM at tt, as the rail table above shows, and the model's constraint that every rail draws net charge is only as good as those figures. On the bench every rail of the unit draws at every point.
 - Ending a share on a level detect instead of a fixed tap is not weighed.
 - MP2's n-well stays on VDDH, and a self-biased n-well is not weighed.

@@ -11,7 +11,7 @@ vs vss 0 0
 
 * phase drive: MP1 on during PU, MN1 on during PD
 * The run starts in PD with out low and y held, and the second period is
-* measured, once floating nodes such as bw have found their levels.
+* measured, once nodes without a starting level, such as x, have found their levels.
 vgp gp 0 pulse({vh} {vm} {t_pu} {te} {te} {t_pd-t_pu-td-te} {per})
 vgn gn 0 pulse({vm} 0 {t_off} {te} {te} {t_pd-t_off-te} {per})
 

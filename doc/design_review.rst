@@ -205,7 +205,7 @@ Findings 17 to 27 came from simulating the first revision of the share paths and
 Findings on the power core's schematic
 --------------------------------------
 
-Findings 28 to 31 came from a review of the power core and its sizing on the schematic: the pulse bench at the nine crossings below and the device-voltage and well misses traced in the waveforms at tt (6.6 V) and at ss (70 °C, 6.27 V, dl 1.291), with ideal phase sources and no mismatch. Every row but the device voltages and the wells held at every crossing then. The project's figures in the last two columns come from ``signoff run signoff/powering8m.toml`` on the schematics of commit 12ca5b5, called the repair run below, and from ``benches/side/review_runs.py`` on the same schematics (sections Crossings of the repaired core and Attempts on the 6.6 V figures below).
+Findings 28 to 31 came from a review of the power core and its sizing on the schematic: the pulse bench at the nine crossings of the first nine rows of the crossing table below and the device-voltage and well misses traced in the waveforms at tt (6.6 V) and at ss (70 °C, 6.27 V, dl 1.291), with ideal phase sources and no mismatch. Every row but the device voltages and the wells held at every crossing then. The project's figures in the last two columns come from ``signoff run signoff/powering8m.toml`` on the schematics of commit 12ca5b5, called the repair run below, and from ``benches/side/review_runs.py`` on the same schematics (sections Crossings of the repaired core and Attempts on the 6.6 V figures below).
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +221,7 @@ Findings 28 to 31 came from a review of the power core and its sizing on the sch
      - MN2's self-biased p-well floated once MB1 (gate on out) and MB2 (gate on x) both turned off in pull-down, sank to -0.28 V and stayed there until the next share-up, so MN2's gate stood 3.59 V from its bulk at tt and 3.43 V at ss, 6.27 V. Tying the well to x gave 0.0008 V of forward bias, because x never rises above out in the direct-share cycle.
      - Fails soa_vgb at every point.
      - MN2's p-well is on x, and MB1 and MB2 are gone from the schematic and the layout. The fault ``well_on_out`` ties the well to out instead, which forward-biases it against x, and must fail ``pulse_well_mn2``. Whether x stays at or below out from power-up belongs to the start-up bench.
-     - Row ``pulse_well_mn2``, at most 0.001 V over the 18 points (repair run), and fault ``well_on_out``. The start-up case waits in ``powering8m:spec:startup_vgs``.
+     - Row ``pulse_well_mn2``, at most 0.001 V over the 18 points (repair run), and fault ``well_on_out``, caught with 1.72 to 1.89 V. The start-up case waits in ``powering8m:spec:startup_vgs``.
      - Fixed, start-up open.
    * - 29
      - Six wells passed 0.4 V of forward bias on every cycle. Node h of NA's three-level driver reached 1.15 V and that of PB's 1.05 V, because KH pulled h from VDDH to VDDM while PC, its gate still at VDDM, could not take the driven gate below VDDM plus a threshold. NA's p-well (0.94 V) and PB's n-well (0.87 V) were kicked by their own gate steps while their two diffusions were equal, so the self-bias pairs had no drive. Node l of NA's driver reached 0.54 V, because KL pulled l to VDDM before the gate left 0, and PA's n-well 0.41 V.
@@ -241,6 +241,8 @@ Findings 28 to 31 came from a review of the power core and its sizing on the sch
      - ``estack/pulse.py`` refuses a phase source whose edges overlap or leave the period at either end of the range 0.8 to 1.4, the deck stops with an error line for a dl outside it, and the five keeper and share figures are taken where their sources cross the middle of their swing.
      - Tests of the bench at dl 0.8 and 1.4 in ``tests/test_benches.py`` and ``tests/test_pulse_measure.py``.
      - Fixed.
+
+With MN2 fixed, the worst bulk figure at 6.27 V was PB's gate against its own n-well, 3.317 V at ss and 3.447 V at tt, 6.6 V. The waveforms showed why: in SU PB's gate is at 0 while out rises from 0 to V2 and n sits near s, so the two diffusions are within a threshold of each other and the self-bias pair has no drive. The rise of out then lifts the floating well through PB's drain junction to 0.4 V above n. With the well on h of PB's driver, it stays at VDDM in SU, 3.135 V from the gate at 6.27 V, and the worst bulk figure at 6.27 V is now 3.260 V (NC of PB's driver, repair run).
 
 The same review found the seven open rows that began with 'tool:' to be rows of the project's own pulse bench and fault, which the locked list admits. They are ordinary open rows now, each with its figure.
 
@@ -329,6 +331,8 @@ Crossings of the repaired core
      - 0.38 %
      - 3.623, 3.623, 3.563
      - 0.329, PA's n-well
+
+The output stack's own bench was run the same way on its extracted layout with ``signoff sim signoff/powering8m.toml stack`` at ss, 0 °C (6.27 and 6.6 V) and at ff, 70 °C, 6.27 V. It meets every stack row there: rise at most 4.53 ns, fall at most 4.08 ns, out within 0.1 mV of its rails and at most 0.106 % of Cp VDDH returned into VDDM. The passives against the transistors were not crossed for it, because the extraction corner follows the process corner in the limits and ``signoff sim`` has no option to pair them otherwise.
 
 Attempts on the 6.6 V figures
 -----------------------------

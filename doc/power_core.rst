@@ -63,7 +63,7 @@ A well that is not on a rail is either driven by a node that the cycle moves any
      - x never rises above out in the direct-share cycle, so the well is never forward-biased against out
    * - NA's p-well
      - l of NA's three-level driver
-     - 0 while NA's gate is low, VDDM less a threshold in PU and VDDM in SD, always at or below the lower of out and m less a few tenths of a volt
+     - 0 while NA's gate is low, a threshold below VDDM in PU and VDDM in SD, so that it never stands more than a few tenths of a volt above the lower of out and m
    * - PB's n-well
      - h of PB's three-level driver
      - VDDH while PB's gate is at VDDH, VDDM otherwise, so PB's gate is 3.135 V from its well in SU at 6.27 V

@@ -370,4 +370,4 @@ What these figures mean for the rows:
 
 All seven faults are caught: ``c1_tenth`` by the power row (0.879 at ff, 70 °C, 6.93 V), ``cascode_tenth`` by the fall row (14.1 to 21.3 ns), ``well_on_out`` by MN2's well row (1.72 to 1.89 V), ``keeper_early`` by the stack bench's VDDM row, and the three layout faults by LVS, DRC and the ring check.
 
-One schematic pulse run takes about 20 s on one thread at ss. The repair run, with 51 pulse runs and seven faults, took 11 min 8 s on eight shared cores (44 min of CPU time).
+One schematic pulse run takes about 20 s on one thread at ss. The repair run, with 51 pulse runs and seven faults, took 11 min 8 s on eight shared cores (44 min of CPU time). The whole ``.ci/run`` on a clean clone of commit d97aff4, pinned to two cores with an empty HOME, took 1585 s, of which the spec check took 650 s and the faults 902 s.

@@ -332,6 +332,8 @@ Crossings of the repaired core
      - 3.623, 3.623, 3.563
      - 0.329, PA's n-well
 
+The same bench with the delay line mistracking the switches shows how much the drivers' timing leans on the line following them. With dl 1.4 at tt and ff, PH of PB's driver turns on 0.7 ns after MP1 instead of 0.5 ns, out has then passed VDDM by more than 0.4 V, and PB's n-well (h of its driver) is forward-biased by up to 0.61 V (ff, 0 °C, 6.93 V), with NA's p-well (l of its driver) up to 0.50 V. With dl 0.8 at tt and ss, out ends PU 0.1 mV below 6.27 V at every 6.27 V point and VDDL takes back 0.014 pC at ss, 70 °C, 6.27 V. These runs were made with the same bench and netlists through ``estack.spice`` at the 12 points of tt and ff, and of tt and ss. The phase generator must therefore hold the gap from MP1's turn-on to PH of PB's driver closer to its 0.5 ns at tt than the 0.2 ns by which dl 1.4 stretches it, relative to the switches' own speed. A delay line that tracks the switches (1.291 at ss, 0.816 at ff) does, as the crossings above show.
+
 The output stack's own bench was run the same way on its extracted layout with ``signoff sim signoff/powering8m.toml stack`` at ss, 0 °C (6.27 and 6.6 V) and at ff, 70 °C, 6.27 V. It meets every stack row there: rise at most 4.53 ns, fall at most 4.08 ns, out within 0.1 mV of its rails and at most 0.106 % of Cp VDDH returned into VDDM. The passives against the transistors were not crossed for it, because the extraction corner follows the process corner in the limits and ``signoff sim`` has no option to pair them otherwise.
 
 Attempts on the 6.6 V figures

@@ -14,7 +14,8 @@ from scipy.optimize import minimize
 
 from estack import losses
 from estack.devices import fingers as _fingers
-from estack.pulse import DL_RANGE, MIM_AREA, MIM_EDGE, _check_order, phases
+from estack.pulse import (DL_RANGE, MIM_AREA, MIM_EDGE, _check_order, clearance,
+                          mim_capacitance, phases)
 
 BASE = Path(__file__).resolve().with_name("base.json")
 SEED = 8
@@ -356,16 +357,7 @@ def search(costs, constraints, first, seed=SEED, starts=STARTS, iterations=200, 
 def phase_clearance(timing):
     """Least clearance in ns of the phase table at either end of the bench's dl range: between
     two edges of a source, less one edge time, and from the period's ends."""
-    period = timing["period"]
-    half = period / 2 - timing["dead"]
-    base = {"rise": 0.0, "fall": half, "next": period}
-    least = math.inf
-    for dl in DL_RANGE:
-        for phase in phases(timing):
-            times = [base[event.edge] + dl * event.offset for event in phase.events]
-            gaps = [later - earlier - timing["edge"] for earlier, later in zip(times, times[1:])]
-            least = min(least, *gaps, times[0], period - timing["edge"] - times[-1])
-    return least
+    return min(clearance(phase, timing, dl) for dl in DL_RANGE for phase in phases(timing))
 
 
 def optimise(problem, seed=SEED, starts=STARTS, log=print, held=None):
@@ -420,7 +412,6 @@ def drawable_fingers(devices):
 
 def kept_point(path, design):
     """The switch widths, C1 in pF and the times of an existing sizing.json."""
-    from estack.pulse import mim_capacitance
     from estack.sizing import SizingError, load_sizing
 
     sizing = load_sizing(path, design.name)

@@ -6,8 +6,12 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(HERE))
+
+from pulse_runs import print_table, worst_devices  # noqa: E402
 
 from estack import pulse, spice  # noqa: E402
 
@@ -15,8 +19,6 @@ BENCH = ROOT / "benches" / "powering8m" / "pulse.sp"
 UNIT = ROOT / "build" / "netlist" / "powering8m.spice"
 REFERENCE = ROOT / "build" / "netlist" / "powering8m_classd.spice"
 RUNS = ROOT / "build" / "side" / "review_runs"
-WORST = re.compile(r"^worst (gate|drain|bulk) voltage of the unit at (\S+)|"
-                   r"^worst forward-biased well of the unit at (\S+)", re.MULTILINE)
 DEVICE = re.compile(r"^(X\S+)(\s.*\bw=)([0-9.]+)u(.*\bng=)(\d+)(.*)$")
 
 # corners the specification's points do not pair: cold slow, hot fast at low supply,
@@ -75,30 +77,34 @@ def variant_netlist(name, edits):
     return path
 
 
-def worst_of(log):
-    found = {}
-    for kind, device, well in WORST.findall(log):
-        found[kind or "well"] = (device or well).replace("xunit.xcore.", "")
-    return found
+COLUMNS = (
+    ("run", "label", 34, ""),
+    ("ratio", "power_ratio", 6, ".4f"),
+    ("rise", "rise_ns", 5, ".2f"),
+    ("fall", "fall_ns", 5, ".2f"),
+    ("high", "out_high_v", 6, ".4f"),
+    ("crowbar", "crowbar_pct", 7, ".3f"),
+    ("settle", "settle_pct", 6, ".3f"),
+    ("gate V", "vgs_max_v", 6, ".3f"),
+    ("device", "gate voltage", 14, ""),
+    ("drain V", "vds_max_v", 7, ".3f"),
+    ("device", "drain voltage", 14, ""),
+    ("bulk V", "vgb_max_v", 6, ".3f"),
+    ("device", "bulk voltage", 14, ""),
+    ("well V", "well_forward_v", 6, ".3f"),
+    ("well", "forward-biased well", 8, ""),
+)
 
 
 def print_rows(rows):
-    print(f"{'run':34} {'ratio':>6} {'rise':>5} {'fall':>5} {'high':>6} {'crowbar':>7} {'settle':>6} "
-          f"{'gate V':>6} {'device':14} {'drain V':>7} {'device':14} {'bulk V':>6} {'device':14} "
-          f"{'well V':>6} {'well':8}")
-    for label, figures, worst in rows:
-        print(f"{label:34} {figures['power_ratio']:6.4f} {figures['rise_ns']:5.2f} "
-              f"{figures['fall_ns']:5.2f} {figures['out_high_v']:6.4f} {figures['crowbar_pct']:7.3f} "
-              f"{figures['settle_pct']:6.3f} "
-              f"{figures['vgs_max_v']:6.3f} {worst.get('gate', '?'):14} "
-              f"{figures['vds_max_v']:7.3f} {worst.get('drain', '?'):14} "
-              f"{figures['vgb_max_v']:6.3f} {worst.get('bulk', '?'):14} "
-              f"{figures['well_forward_v']:6.3f} {worst.get('well', '?'):8}")
+    print_table([{"label": label, **figures,
+                  **{what: name.replace("xunit.xcore.", "") for what, name in worst.items()}}
+                 for label, figures, worst in rows], COLUMNS)
 
 
 def run(jobs, folder):
     results = spice.run_all(jobs, folder)
-    return [(result.label, result.figures, worst_of(result.log)) for result in results]
+    return [(result.label, result.figures, worst_devices(result.log)) for result in results]
 
 
 def crossings():

@@ -83,7 +83,9 @@ STACK_DRIVE_PORTS = (["p_in", "n_in", "kx_in", "ky_in"],
 
 # out to s through NA and NB, m kept at VDDM by KM
 # NA's p-well is the midpoint l of its three-level driver, which sits at 0 while NA's gate is
-# low and follows the gate up to VDDM, so a gate step never leaves the well floating.
+# low and follows the gate up to VDDM, so a gate step never leaves the well floating. NBW3 ties
+# NB's well to s while NB conducts, because the cross-coupled pair does not conduct while the two
+# diffusions are equal.
 SHARE_DOWN = {
     "NA": _nmos("out", "gna", "m", "wna"),
     "NB": _pmos("s", "gnb", "m", "wnb"),
@@ -97,8 +99,7 @@ SHARE_DOWN_PORTS = (["gna", "gnb", "km_gate"], ["out", "s", "vddm", "wna"])
 
 # s to out through PA and PB, n kept at VDDM by KN
 # PB's n-well is the midpoint h of its three-level driver, VDDH while PB's gate is at VDDH and
-# VDDM otherwise. NBW3 and PAW3 tie their wells to s while their own switch conducts, because
-# the cross-coupled pairs do not conduct while the two diffusions are equal.
+# VDDM otherwise. PAW3 ties PA's well to s while PA conducts, as NBW3 does for NB.
 SHARE_UP = {
     "PB": _pmos("out", "gpb", "n", "wpb"),
     "PA": _pmos("n", "gpa", "s", "wpa"),

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Level-shifter candidates at the corners."""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from pulse_runs import ROOT, print_table  # noqa: E402
+
+from estack import spice  # noqa: E402
+
+CELLS = HERE / "shifters.sp"
+RUNS = ROOT / "build" / "side" / "shifters"
+
+# the typical driver input that a shifter sees in the core (PP and PN of MP1's driver)
+LOAD = 25e-15
+PERIOD = 40e-9
+EDGE = 100e-12
+
+# cells and the rail their output swings above
+CANDIDATES = {
+    "shift_low_latch": "low",
+    "shift_low_split": "low",
+    "shift_low_soft": "low",
+    "shift_high_cascode": "high",
+    "shift_high_kick": "high",
+}
+
+# the specification's points and the two crossings where the 1.2 V input is weakest
+CORNERS = (
+    spice.Corner("tt", "tt", 27.0, 6.6, "typ"),
+    spice.Corner("ss", "ss", 70.0, 6.27, "wcs"),
+    spice.Corner("ff", "ff", 0.0, 6.93, "bcs"),
+    spice.Corner("ss_cold", "ss", 0.0, 6.27, "wcs"),
+    spice.Corner("ff_hot", "ff", 70.0, 6.27, "bcs"),
+)
+
+DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:hv|lv)_[np]mos)\b", re.IGNORECASE)
+FIGURES = ("delay_rise_ns", "delay_fall_ns", "vddh_fc", "vddm_fc", "vddl_fc", "energy_pj",
+           "hv_gate_v", "hv_drain_v", "lv_gate_v", "lv_drain_v")
+WORST = re.compile(r"^worst (\w+) (gate|drain) at (\S+)\s*$", re.MULTILINE)
+
+
+class StudyError(ValueError):
+    """A cell text that the study can't use, with the cell at fault."""
+
+
+def cell_devices(text, cell):
+    """MOS devices of one .subckt of the cells file, as (name, d, g, s, model)."""
+    inside, devices = False, []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            inside = words[1] == cell
+            continue
+        if inside and words[:1] == [".ends"]:
+            if not devices:
+                raise StudyError(f"{CELLS}: {cell} has no MOS device")
+            return devices
+        match = DEVICE.match(line.strip()) if inside else None
+        if match:
+            name, drain, gate, source, _, model = match.groups()
+            devices.append((name.lower(), drain, gate, source, model))
+    raise StudyError(f"{CELLS}: no .subckt {cell} ... .ends")
+
+
+def device_lines(devices):
+    """Control lines that keep the worst gate and drain voltage of the hv and lv devices apart."""
+    lines = []
+    for kind in ("hv", "lv"):
+        lines += [f"let {kind}_gate_v = 0", f"let {kind}_drain_v = 0",
+                  f"set {kind}_gate_at = none", f"set {kind}_drain_at = none"]
+    for name, drain, gate, source, model in devices:
+        kind = model[5:7]
+        nodes = {net: net if net in ("vddh", "vddm", "vddl", "vss", "in", "out") else f"xcell.{net}"
+                 for net in (drain, gate, source)}
+        d, g, s = (nodes[net] for net in (drain, gate, source))
+        lines += [
+            f"let one_gs = vecmax(abs(v({g}) - v({s})))",
+            f"let one_gd = vecmax(abs(v({g}) - v({d})))",
+            "let one_gate = (one_gs + one_gd + abs(one_gs - one_gd)) / 2",
+            f"let one_drain = vecmax(abs(v({d}) - v({s})))",
+            f"if one_gate > {kind}_gate_v",
+            f"  let {kind}_gate_v = one_gate",
+            f"  set {kind}_gate_at = {name}",
+            "end",
+            f"if one_drain > {kind}_drain_v",
+            f"  let {kind}_drain_v = one_drain",
+            f"  set {kind}_drain_at = {name}",
+            "end",
+        ]
+    for kind in ("hv", "lv"):
+        lines += [f'echo "worst {kind} gate at ${kind}_gate_at"', f'echo "worst {kind} drain at ${kind}_drain_at"']
+    return lines
+
+
+def deck(cell, side, corner, cells=CELLS, load=LOAD):
+    """A deck that drives one cell from a 1.2 V clock and measures its second period."""
+    devices = cell_devices(Path(cells).read_text(), cell)
+    pins = "in out vddh vddm vddl vss" if side == "high" else "in out vddm vddl vss"
+    middle = "0.75 * vdd_v" if side == "high" else "vdd_v / 4"
+    floor = "vddm" if side == "high" else "vss"
+    start, stop = 1.1 * PERIOD, 2.1 * PERIOD
+    lines = [
+        f"level shifter {cell} on {load * 1e15:g} fF",
+        f".lib {spice.kit_folder() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".include {Path(cells).resolve()}",
+        ".param vh={vdd} vm={vdd/2} vl={1.2*vdd/6.6}",
+        "vh vddh 0 {vh}",
+        "vm vddm 0 {vm}",
+        "vl vddl 0 {vl}",
+        "vs vss 0 0",
+        f"vin in 0 pulse(0 {{vl}} 5n {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+        f"xcell {pins} {cell}",
+        f"cload out {floor} {load:g}",
+        ".control",
+        f"tran 2p {2.2 * PERIOD:g}",
+        "let vdd_v = v(vddh)[0]",
+        "let vl_v = 1.2 * vdd_v / 6.6",
+        f"let out_middle = {middle}",
+        "meas tran delay_rise_s trig v(in) val=vl_v/2 rise=2 targ v(out) val=out_middle rise=2",
+        "meas tran delay_fall_s trig v(in) val=vl_v/2 fall=2 targ v(out) val=out_middle fall=2",
+        "let delay_rise_ns = delay_rise_s * 1e9",
+        "let delay_fall_ns = delay_fall_s * 1e9",
+        f"meas tran vddh_q integ i(vh) from={start:g} to={stop:g}",
+        f"meas tran vddm_q integ i(vm) from={start:g} to={stop:g}",
+        f"meas tran vddl_q integ i(vl) from={start:g} to={stop:g}",
+        "let vddh_fc = -vddh_q * 1e15",
+        "let vddm_fc = -vddm_q * 1e15",
+        "let vddl_fc = -vddl_q * 1e15",
+        "let energy_pj = (vddh_fc * vdd_v + vddm_fc * vdd_v / 2 + vddl_fc * vl_v) * 1e-3",
+        *device_lines(devices),
+        "print " + " ".join(FIGURES),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_one(cell, side, corner, folder=RUNS, cells=CELLS):
+    """Figures and worst device names of one cell at one corner, or the reason it gave none."""
+    job = spice.Job(f"{cell}_{corner.name}", deck(cell, side, corner, cells), corner, expect=FIGURES)
+    try:
+        result = spice.run(job, folder)
+    except spice.SpiceError as error:
+        return {"cell": cell, "corner": corner.name, "fault": str(error).splitlines()[0]}
+    row = {"cell": cell, "corner": corner.name, **result.figures}
+    for kind, what, name in WORST.findall(result.log):
+        row[f"{kind}_{what}_at"] = name
+    return row
+
+
+COLUMNS = (
+    ("cell", "cell", 18, ""),
+    ("corner", "corner", 7, ""),
+    ("rise ns", "delay_rise_ns", 7, ".3f"),
+    ("fall ns", "delay_fall_ns", 7, ".3f"),
+    ("vddh fC", "vddh_fc", 8, ".1f"),
+    ("vddm fC", "vddm_fc", 8, ".1f"),
+    ("vddl fC", "vddl_fc", 8, ".1f"),
+    ("pJ", "energy_pj", 6, ".3f"),
+    ("hv gate", "hv_gate_v", 7, ".3f"),
+    ("hv drain", "hv_drain_v", 8, ".3f"),
+    ("at", "hv_drain_at", 6, ""),
+    ("lv gate", "lv_gate_v", 7, ".3f"),
+    ("lv drain", "lv_drain_v", 8, ".3f"),
+)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--workers", type=int, default=spice.cores())
+    parser.add_argument("--cells", nargs="*", default=list(CANDIDATES))
+    args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in CANDIDATES]
+    if unknown:
+        parser.error(f"{unknown[0]} is not one of {', '.join(CANDIDATES)}")
+
+    plan = [(cell, CANDIDATES[cell], corner) for cell in args.cells for corner in CORNERS]
+    print(f"shifters: {len(plan)} runs on {args.workers} workers, {LOAD * 1e15:g} fF load, "
+          f"{PERIOD * 1e9:g} ns period", flush=True)
+    with ThreadPoolExecutor(args.workers) as pool:
+        rows = list(pool.map(lambda item: run_one(*item), plan))
+
+    faults = [row for row in rows if "fault" in row]
+    print_table([row for row in rows if "fault" not in row], COLUMNS)
+    for row in faults:
+        print(f"{row['cell']} at {row['corner']} gave no figures: {row['fault']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

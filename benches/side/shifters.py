@@ -27,6 +27,7 @@ CANDIDATES = {
     "shift_low_latch": "low",
     "shift_low_split": "low",
     "shift_low_soft": "low",
+    "shift_low_hold": "low",
     "shift_high_cascode": "high",
     "shift_high_kick": "high",
 }

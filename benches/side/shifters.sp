@@ -45,6 +45,41 @@ xop out o vddm vddm sg13_hv_pmos w=2u l=0.5u ng=1 m=1
 xon out o vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 .ends
 
+* the split cell with each latch NMOS held on until the other side has fallen: its gate
+* rises with its input and falls two slow sg13_lv inverters later
+.subckt shift_low_hold in out vddm vddl vss
+xip inb in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xin inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xd1p d1 in vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+xd1n d1 in vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+xd2p ind d1 vddl vddl sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+xd2n ind d1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+xd3p inbd ind vddl vddl sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xd3n inbd ind vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* gt, in or its delayed copy
+xt1 t1 in tm vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xt2 tm ind vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xt3 t1 in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xt4 t1 ind vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xt5 gt t1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xt6 gt t1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* gf, inb or its delayed copy
+xf1 f1 inb fm vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xf2 fm inbd vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+xf3 f1 inb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xf4 f1 inbd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xf5 gf f1 vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xf6 gf f1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xnt qb gt vss vss sg13_hv_nmos w=1.5u l=0.6u ng=1 m=1
+xnf q gf vss vss sg13_hv_nmos w=1.5u l=0.6u ng=1 m=1
+xpt qb q vddm vddm sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+xpf q qb vddm vddm sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+xsp o q vddm vddm sg13_hv_pmos w=0.3u l=1u ng=1 m=1
+xsn o in vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+xop out o vddm vddm sg13_hv_pmos w=2u l=0.5u ng=1 m=1
+xon out o vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
+.ends
+
 * low latch, then cascoded pull-downs into a latch on VDDM..VDDH
 * The pull-downs end on a diode-connected NMOS, so that the cascode PMOS never sees
 * more than VDDM plus its threshold less the diode's drop between drain and source.

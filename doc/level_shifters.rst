@@ -36,7 +36,7 @@ The cells are in ``benches/side/shifters.sp``. Each takes ``in`` on 0..VDDL, and
 Figures
 -------
 
-``python3 benches/side/shifters.py`` drives each cell from a 1.2 V clock (VDDL scaled with the supply, 100 ps edges, 40 ns period) into 25 fF, the input of MP1's driver, and measures the second period. The delay runs from the input's 50 % crossing to the middle of the output swing. The charge is each rail's net charge over one period, and the energy is their sum times the rail voltages, the load included (25 fF swung over VDDM alone takes 0.27 pJ). The device columns are the worst |Vgs| or |Vgd| and the worst |Vds| over the whole run. The table is from one run of the script on the candidate file as committed.
+``python3 benches/side/shifters.py`` drives each cell from a 1.2 V clock (VDDL scaled with the supply, 100 ps edges, 40 ns period) into 25 fF, the input of MP1's driver, and measures the second period. The delay runs from the input's 50 % crossing to the middle of the output swing. The charge is each rail's net charge over one period, and the energy is their sum times the rail voltages, the load included (25 fF swung over VDDM alone takes 0.27 pJ). The device columns come from the pulse bench's own device-voltage measurement, run once over the sg13_hv and once over the sg13_lv devices: the worst |Vgs| or |Vgd| and the worst |Vds| over the whole run. The script also prints the worst |Vgb|. The table is from one run of the script on the candidate file as committed.
 
 .. list-table::
    :header-rows: 1

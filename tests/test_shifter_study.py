@@ -21,21 +21,28 @@ def study():
 
 
 def test_devices_of_one_cell(study):
-    devices = study.cell_devices(STAND_IN.read_text(), "stand_in_low")
+    devices = study.cell_devices(STAND_IN, "stand_in_low")
     print(devices)
-    assert devices == [("xoff", "out", "vss", "vss", "sg13_hv_nmos")]
+    assert [(device.path, device.model) for device in devices] == [("xoff", "sg13_hv_nmos")]
+    assert devices[0].nets == {"d": "out", "g": "vss", "s": "vss", "b": "vss"}
+
+
+def test_inner_nets_get_the_cell_prefix(study):
+    devices = study.cell_devices(STAND_IN, "stand_in_inner")
+    print(devices)
+    assert devices[0].nets == {"d": "xcell.mid", "g": "in", "s": "vss", "b": "vss"}
 
 
 def test_cell_without_devices_fails(study):
     print("a cell with a resistor only")
     with pytest.raises(study.StudyError, match="stand_in_empty has no MOS device"):
-        study.cell_devices(STAND_IN.read_text(), "stand_in_empty")
+        study.cell_devices(STAND_IN, "stand_in_empty")
 
 
 def test_missing_cell_fails(study):
     print("a cell name the file does not hold")
-    with pytest.raises(study.StudyError, match="no .subckt shift_nothing"):
-        study.cell_devices(STAND_IN.read_text(), "shift_nothing")
+    with pytest.raises(study.StudyError, match=r"shifter_stand_in\.sp: no \.subckt shift_nothing"):
+        study.cell_devices(STAND_IN, "shift_nothing")
 
 
 # the switch's 1 kOhm and the load give the delay by hand; VDDM gives the load's charge
@@ -55,10 +62,13 @@ def test_stand_in_against_hand_values(study, tmp_path):
     assert row["energy_pj"] == pytest.approx(load * (corner.vdd / 2) ** 2 * 1e12, rel=0.1)
 
     # the NMOS holds VDDM from drain to source and from drain to gate
-    assert row["hv_drain_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
-    assert row["hv_gate_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
-    assert row["hv_drain_at"] == "xoff"
-    assert row["lv_drain_v"] == 0
+    assert row["hv_vds_max_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
+    assert row["hv_vgs_max_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
+    assert row["hv_vgb_max_v"] == pytest.approx(0, abs=0.02)
+    assert row["hv_vds_max_v_at"] == "xoff"
+
+    # no lv device reads as -1 and none, never as a pass at 0 V
+    assert row["lv_vds_max_v"] == -1 and row["lv_vds_max_v_at"] == "none"
 
 
 def test_stuck_output_gives_no_figures(study, tmp_path):
@@ -77,7 +87,7 @@ def test_worst_device_in_either_order(study, tmp_path, cell):
     corner = study.CORNERS[0]
     row = study.run_one(cell, "low", corner, folder=tmp_path, cells=STAND_IN)
     print(row)
-    assert row["hv_drain_at"] == "xout" and row["hv_gate_at"] == "xout"
-    assert row["hv_drain_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
-    assert row["lv_drain_at"] == "xthin"
-    assert row["lv_drain_v"] == pytest.approx(1.2 * corner.vdd / 6.6, abs=0.01)
+    assert row["hv_vds_max_v_at"] == "xout" and row["hv_vgs_max_v_at"] == "xout"
+    assert row["hv_vds_max_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
+    assert row["lv_vds_max_v_at"] == "xthin"
+    assert row["lv_vds_max_v"] == pytest.approx(1.2 * corner.vdd / 6.6, abs=0.01)

@@ -13,6 +13,8 @@ sys.path.insert(0, str(HERE))
 from pulse_runs import ROOT, print_table  # noqa: E402
 
 from estack import spice  # noqa: E402
+from estack.pulse import BENCHES  # noqa: E402
+from estack.schematics import FlatDevice, templates  # noqa: E402
 
 CELLS = HERE / "shifters.sp"
 RUNS = ROOT / "build" / "side" / "shifters"
@@ -43,66 +45,55 @@ CORNERS = (
 
 DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:hv|lv)_[np]mos)\b", re.IGNORECASE)
 FIGURES = ("delay_rise_ns", "delay_fall_ns", "vddh_fc", "vddm_fc", "vddl_fc", "energy_pj",
-           "hv_gate_v", "hv_drain_v", "lv_gate_v", "lv_drain_v")
-WORST = re.compile(r"^worst (\w+) (gate|drain) at (\S+)\s*$", re.MULTILINE)
+           "hv_vgs_max_v", "hv_vds_max_v", "hv_vgb_max_v", "lv_vgs_max_v", "lv_vds_max_v", "lv_vgb_max_v")
+WORST = re.compile(r"^worst (\w+) at (\S+)\s*$", re.MULTILINE)
+PORTS = ("vddh", "vddm", "vddl", "vss", "in", "out")
+
+# the pulse bench's own device-voltage macro, once for each kind of device
+VOLTAGES = """[% import "measure.j2" as measure %]
+[% for kind, devices in kinds %]
+[[ measure.device_voltages(kind ~ "_", devices) ]]
+[% for figure in ("vgs", "vds", "vgb") %]
+echo "worst [[ kind ]]_[[ figure ]]_max_v at $[[ kind ]]_[[ figure ]]_max_v_at"
+[% endfor %]
+[% endfor %]
+"""
 
 
 class StudyError(ValueError):
     """A cell text that the study can't use, with the cell at fault."""
 
 
-def cell_devices(text, cell):
-    """MOS devices of one .subckt of the cells file, as (name, d, g, s, model)."""
+def cell_devices(path, cell):
+    """MOS devices of one .subckt of a cells file, with the deck's names for their nets."""
+    path = Path(path)
     inside, devices = False, []
-    for line in text.splitlines():
+    for line in path.read_text().splitlines():
         words = line.split()
         if words[:1] == [".subckt"]:
             inside = words[1] == cell
             continue
         if inside and words[:1] == [".ends"]:
             if not devices:
-                raise StudyError(f"{CELLS}: {cell} has no MOS device")
+                raise StudyError(f"{path}: {cell} has no MOS device")
             return devices
         match = DEVICE.match(line.strip()) if inside else None
         if match:
-            name, drain, gate, source, _, model = match.groups()
-            devices.append((name.lower(), drain, gate, source, model))
-    raise StudyError(f"{CELLS}: no .subckt {cell} ... .ends")
+            name, *pins, model = match.groups()
+            nets = {pin: net if net in PORTS else f"xcell.{net}" for pin, net in zip("dgsb", pins)}
+            devices.append(FlatDevice(name.lower(), model, {}, nets))
+    raise StudyError(f"{path}: no .subckt {cell} ... .ends")
 
 
 def device_lines(devices):
-    """Control lines that keep the worst gate and drain voltage of the hv and lv devices apart."""
-    lines = []
-    for kind in ("hv", "lv"):
-        lines += [f"let {kind}_gate_v = 0", f"let {kind}_drain_v = 0",
-                  f"set {kind}_gate_at = none", f"set {kind}_drain_at = none"]
-    for name, drain, gate, source, model in devices:
-        kind = model[5:7]
-        nodes = {net: net if net in ("vddh", "vddm", "vddl", "vss", "in", "out") else f"xcell.{net}"
-                 for net in (drain, gate, source)}
-        d, g, s = (nodes[net] for net in (drain, gate, source))
-        lines += [
-            f"let one_gs = vecmax(abs(v({g}) - v({s})))",
-            f"let one_gd = vecmax(abs(v({g}) - v({d})))",
-            "let one_gate = (one_gs + one_gd + abs(one_gs - one_gd)) / 2",
-            f"let one_drain = vecmax(abs(v({d}) - v({s})))",
-            f"if one_gate > {kind}_gate_v",
-            f"  let {kind}_gate_v = one_gate",
-            f"  set {kind}_gate_at = {name}",
-            "end",
-            f"if one_drain > {kind}_drain_v",
-            f"  let {kind}_drain_v = one_drain",
-            f"  set {kind}_drain_at = {name}",
-            "end",
-        ]
-    for kind in ("hv", "lv"):
-        lines += [f'echo "worst {kind} gate at ${kind}_gate_at"', f'echo "worst {kind} drain at ${kind}_drain_at"']
-    return lines
+    """Control lines with the worst gate, drain and bulk voltage of the hv and lv devices apart."""
+    kinds = [(kind, [device for device in devices if device.model[5:7] == kind]) for kind in ("hv", "lv")]
+    return templates(BENCHES).from_string(VOLTAGES).render(kinds=kinds).splitlines()
 
 
 def deck(cell, side, corner, cells=CELLS, load=LOAD):
     """A deck that drives one cell from a 1.2 V clock and measures its second period."""
-    devices = cell_devices(Path(cells).read_text(), cell)
+    devices = cell_devices(cells, cell)
     pins = "in out vddh vddm vddl vss" if side == "high" else "in out vddm vddl vss"
     middle = "0.75 * vdd_v" if side == "high" else "vdd_v / 4"
     floor = "vddm" if side == "high" else "vss"
@@ -151,8 +142,8 @@ def run_one(cell, side, corner, folder=RUNS, cells=CELLS):
     except spice.SpiceError as error:
         return {"cell": cell, "corner": corner.name, "fault": str(error).splitlines()[0]}
     row = {"cell": cell, "corner": corner.name, **result.figures}
-    for kind, what, name in WORST.findall(result.log):
-        row[f"{kind}_{what}_at"] = name
+    for figure, name in WORST.findall(result.log):
+        row[f"{figure}_at"] = name
     return row
 
 
@@ -165,11 +156,12 @@ COLUMNS = (
     ("vddm fC", "vddm_fc", 8, ".1f"),
     ("vddl fC", "vddl_fc", 8, ".1f"),
     ("pJ", "energy_pj", 6, ".3f"),
-    ("hv gate", "hv_gate_v", 7, ".3f"),
-    ("hv drain", "hv_drain_v", 8, ".3f"),
-    ("at", "hv_drain_at", 6, ""),
-    ("lv gate", "lv_gate_v", 7, ".3f"),
-    ("lv drain", "lv_drain_v", 8, ".3f"),
+    ("hv gate", "hv_vgs_max_v", 7, ".3f"),
+    ("hv drain", "hv_vds_max_v", 8, ".3f"),
+    ("at", "hv_vds_max_v_at", 6, ""),
+    ("hv bulk", "hv_vgb_max_v", 7, ".3f"),
+    ("lv gate", "lv_vgs_max_v", 7, ".3f"),
+    ("lv drain", "lv_vds_max_v", 8, ".3f"),
 )
 
 

@@ -81,8 +81,8 @@ xon out o vss vss sg13_hv_nmos w=1u l=0.6u ng=1 m=1
 .ends
 
 * low latch, then cascoded pull-downs into a latch on VDDM..VDDH
-* The pull-downs end on a diode-connected NMOS, so that the cascode PMOS never sees
-* more than VDDM plus its threshold less the diode's drop between drain and source.
+* The pull-downs end on a diode-connected NMOS, which keeps the cascode PMOS's drain
+* a diode's drop above vss.
 .subckt shift_high_cascode in out vddh vddm vddl vss
 xip inb in vddl vddl sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xin inb in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

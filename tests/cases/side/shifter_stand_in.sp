@@ -11,6 +11,11 @@ sdown out vss vss in stand_in_release off
 xoff out vss vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
 .ends
 
+* an inner net, read by name only
+.subckt stand_in_inner in out vddm vddl vss
+xmid mid in vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 m=1
+.ends
+
 .subckt stand_in_empty in out vddm vddl vss
 rout out vss 1k
 .ends

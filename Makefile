@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 DESIGN := powering8m
 BLOCKS := stack stack_drive share_down share_up level3_na level3_pb share_drive storage \
-	classd_stack core classd
+	classd_stack core classd shift_low shift_low_wide shift_mid shift_high shift_high_wide
 CELLS := $(DESIGN) $(BLOCKS:%=$(DESIGN)_%)
 DRAWN := $(DESIGN)_stack
 VIEWS := $(wildcard designs/$(DESIGN)/*.sch designs/$(DESIGN)/*.sym)

@@ -134,3 +134,25 @@ else
   meas tran [[ name ]] find v([[ node ]]) at=[[ name ]]_at_s
 end
 [% endmacro %]
+
+[# Delay of one path from its source's crossing of source_level to the next crossing of node_level by
+   node, both on the given edge, with the source's crossing taken from start to stop. A crossing
+   that is missing leaves the delay at -1 and is reported as an error line. #]
+[% macro path_delay(name, source, source_level, node, node_level, edge, start, stop) %]
+let [[ name ]]_from_level = [[ source_level ]]
+let [[ name ]]_to_level = [[ node_level ]]
+let [[ name ]]_t0 = -1
+let [[ name ]]_t1 = -1
+let [[ name ]]_ns = -1
+meas tran [[ name ]]_t0 when v([[ source ]])=[[ name ]]_from_level [[ edge ]]=1 from=[[ start ]] to=[[ stop ]]
+if [[ name ]]_t0 < 0
+  echo "Error: [[ source ]] does not [[ edge ]] through $&[[ name ]]_from_level V from [[ start ]] s to [[ stop ]] s, so [[ name ]] has no start"
+else
+  meas tran [[ name ]]_t1 when v([[ node ]])=[[ name ]]_to_level [[ edge ]]=1 from=$&[[ name ]]_t0
+  if [[ name ]]_t1 < 0
+    echo "Error: [[ node ]] does not [[ edge ]] through $&[[ name ]]_to_level V after [[ source ]] does, so [[ name ]] has no end"
+  else
+    let [[ name ]]_ns = ([[ name ]]_t1 - [[ name ]]_t0) * 1e9
+  end
+end
+[% endmacro %]

@@ -1,7 +1,7 @@
 Level shifters from 1.2 V logic
 ===============================
 
-The unit takes its phases from sg13_lv logic on 0..VDDL, while its switch, keeper and driver inputs swing between 0 and VDDM or between VDDM and VDDH. A shifter therefore sits in front of each of the core's 16 inputs (10 on 0..VDDM, 6 on VDDM..VDDH), and the reference needs 4 of its own. This guide records the candidate cells that were simulated, their figures, and why none of them is in the unit yet. The pulse bench still drives both cells from ideal phase sources on the high-voltage rails, so the ratio that ``signoff run`` prints carries no shifter energy.
+The unit takes its phases from sg13_lv logic on 0..VDDL, while its switch, keeper and driver inputs swing between 0 and VDDM or between VDDM and VDDH. A shifter therefore sits in front of each of the core's 16 inputs (10 on 0..VDDM, 6 on VDDM..VDDH), and the reference needs 4 of its own. This guide records the candidate cells that were simulated first and why none of them could be used, then the cells that ``estack schematics`` now generates from ``sizing.json``, their figures, and the unit and the reference driven through them from 1.2 V sources. The signed-off pulse bench still drives both cells from phase sources at the core's levels, so the ratio that ``signoff run`` prints carries no shifter energy; the last sections say why, and what the shifted unit gives.
 
 Candidate cells
 ---------------
@@ -163,3 +163,174 @@ Energy against the power ratio
 ------------------------------
 
 The sign-off run of the repaired core (``signoff run signoff/powering8m.toml``, tt, 0 °C, 6.6 V) gave 590.1 uW for the unit and 917.9 uW for the reference, that is 73.8 and 114.7 pJ per cycle at 8 MHz. Ten ``shift_low_hold`` and six ``shift_high_cascode`` cells at their tt figures add 7.4 and 16.9 pJ to the unit, and two of each add 7.1 pJ to the reference, so the ratio would move from 0.643 to about 0.81. The high cells cost most: their VDDH charge alone is 20 pJ of the 24 pJ added to the unit. A ratio of 0.68 with the shifters, which keeps about 0.02 for the phase generator under 0.70, leaves the unit about 5 pJ for all its shifters together, or about 0.3 pJ a cell, near the 0.27 pJ that the 25 fF load itself takes. Reaching it needs a high shifter that takes its charge from VDDM through a coupling capacitor rather than from VDDH through a fighting latch, and fewer shifted phases: the four sink and share-drive inputs could come from 0..VDDM logic after one shifter each, once the phase generator makes its taps on 0..VDDM.
+
+The unit's shifter cells
+------------------------
+
+The cells are written by ``estack schematics`` from ``cells.powering8m_shift_*`` of ``sizing.json`` (``designs/powering8m/powering8m_shift_*.sch``). Their sizes come from ``estack/base.json`` and are not scaled with the load, because each drives one driver input. Every sg13_hv device is at L >= 0.6 um (NMOS) or 0.5 um (PMOS).
+
+``shift_low`` (0..VDDL to 0..VDDM) answers the first finding above. Its latch (PT and PF, 0.3/1 um) is pulled down on one side by a 2 um NMOS gated from VDDL, as before, but each latch node now also has an NMOS keeper (KT, KF, 0.6 um) gated by the other node, so that a low node never floats while its input device turns off. The overshoot of the high node came from the input device's own gate edge: the rising gate lifted the node that only the weak PMOS held. DT and DF, each a 1 um NMOS with its drain and source on the latch node and its gate on the complementary input, put the opposite charge on the node at each edge. The output follows ``in`` through a small inverter from ``q`` and an output inverter (2/1 um). ``shift_low_wide`` has a 6/3 um output for the large inputs of NB's and PA's drivers. ``shift_mid`` has its output NMOS on VDDL, so that its output swings VDDL..VDDM: it drives ``spc_in`` of the three-level drivers, whose CP would otherwise hold VDDM plus the overshoot of its drain from gate to drain.
+
+``shift_high`` (0..VDDL to VDDM..VDDH) is the same latch, then two 0..VDDM inverters that give fast complementary edges ``a`` and ``ab``, and two 4 by 4 um cap_cmim devices (CA, CB, about 24 fF each) that kick a latch of 0.3 um devices between VDDM and VDDH, whose NMOS sit in isolated p-wells on VDDM. The kick carries each latch node most of the way, so the upper latch draws only its own completion from VDDH and never fights a pull-down, which was the cost of ``shift_high_cascode``. The earlier kicked candidate failed because it was kicked from the slow latch nodes; here both kicks come from inverter edges. ``shift_high_wide`` has a 4/2 um output for MP1's driver.
+
+.. list-table:: Shifter of each core input
+   :header-rows: 1
+
+   * - Cell
+     - Inputs
+   * - ``shift_low``
+     - ``n_in``, ``kx_in``, ``nbs_in``, ``pas_in``, ``na_sl_in``, ``pb_sl_in``
+   * - ``shift_low_wide``
+     - ``nb_in``, ``pa_in``
+   * - ``shift_mid``
+     - ``na_spc_in``, ``pb_spc_in``
+   * - ``shift_high``
+     - ``ky_in``, ``na_sh_in``, ``na_kh_in``, ``pb_sh_in``, ``pb_kh_in``
+   * - ``shift_high_wide``
+     - ``p_in``
+
+The reference takes ``p_in`` through ``shift_high_wide``, ``n_in`` and ``kx_in`` through ``shift_low`` and ``ky_in`` through ``shift_high``.
+
+Figures of the generated cells
+------------------------------
+
+``python3 benches/side/shifters.py --generated`` runs the netlisted cells (``make netlist``) on the same 25 fF load and 40 ns clock as the candidates, at tt and at the six points of the 6.27 V rows. The device columns are the worst over the whole run, the first period included. The table is from one run of that command on the committed cells (35 runs, 38 s on eight workers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Point
+     - Rise delay (ns)
+     - Fall delay (ns)
+     - VDDH (fC)
+     - VDDM (fC)
+     - Energy (pJ)
+     - Worst sg13_hv gate (V)
+   * - ``shift_low``
+     - tt
+     - 1.348
+     - 0.805
+     - 0
+     - 226.9
+     - 0.758
+     - 3.415
+   * - ``shift_low``
+     - ss, 70 °C, 6.27 V
+     - 1.932
+     - 1.238
+     - 0
+     - 217.7
+     - 0.691
+     - 3.236
+   * - ``shift_low``
+     - ff, 0 °C, 6.27 V
+     - 1.177
+     - 0.690
+     - 0
+     - 217.1
+     - 0.690
+     - 3.247
+   * - ``shift_low_wide``
+     - tt
+     - 1.502
+     - 0.883
+     - 0
+     - 349.1
+     - 1.161
+     - 3.407
+   * - ``shift_mid``
+     - tt
+     - 1.275
+     - 0.982
+     - 0
+     - 186.1
+     - 0.551
+     - 3.415
+   * - ``shift_high``
+     - tt
+     - 1.789
+     - 1.167
+     - 177.7
+     - 7.0
+     - 1.205
+     - 4.827
+   * - ``shift_high``
+     - ss, 70 °C, 6.27 V
+     - 2.497
+     - 1.703
+     - 165.0
+     - 10.7
+     - 1.076
+     - 3.236
+   * - ``shift_high``
+     - ff, 0 °C, 6.27 V
+     - 1.580
+     - 1.018
+     - 171.8
+     - 6.2
+     - 1.105
+     - 4.941
+   * - ``shift_high_wide``
+     - tt
+     - 1.801
+     - 1.165
+     - 232.3
+     - -47.6
+     - 1.386
+     - 4.751
+
+At the six 6.27 V points every low and mid cell stays at or below 3.249 V on every sg13_hv device, and the sg13_lv devices at or below 1.184 V. ``shift_mid`` returns about 50 fC a period into VDDL, the charge of its load between VDDM and VDDL. The rise delay is the slow edge of every cell, 0.5 to 0.8 ns longer than the fall, because the output follows the latch's PMOS edge.
+
+The high cells give 4.1 to 4.9 V on HP2 at tt and at four of the six 6.27 V points, and 3.24 V at the other two. That figure comes from the first edge of the run: the upper latch wakes in whatever state the simulator settles, and where that state disagrees with ``a``, the first kick drives a latch node beyond VDDH. From the second edge on, the upper latch follows ``a``, and a run measured from the second period gives at most 3.249 V at 6.27 V and 3.415 V at tt. The unit therefore needs its upper latches set to the state of their inputs at power-up, which is the start-up bench's business; the pulse bench sets them with its initial conditions.
+
+The unit behind its shifters
+----------------------------
+
+``python3 benches/side/shifted_unit.py`` builds the unit and the reference with their shifters (``estack.schematics.blocks(sizing, shifted=True)``), writes and netlists their views under ``build/side/shifted_unit/``, and runs the pulse bench on them from 1.2 V sources with 100 ps edges. Each source edge comes early by its shifter's delay at tt, from ``shifter_delay`` in ``sizing.json``, so that the core inputs move at the offsets that the ideal sources gave, and the core's periods start 5 ns into the run so that no early edge falls before the start. The bench also prints every path's delay (``ls_<source>_rise_ns`` and ``_fall_ns``), their worst ``ls_delay_ns`` with the path named, and the worst gate, drain and bulk voltage of the sg13_lv devices of each cell apart from the sg13_hv ones. The figures below are from one run of that command at the 18 points of the specification on the committed sizing (18 runs, 6 min 19 s on eight workers).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - With the shifters
+     - Where
+   * - Power ratio
+     - 0.750 to 0.775
+     - 0.7499 at ss, 0 °C, 6.93 V; 0.7748 at ff, 0 °C, 6.93 V
+   * - Rise, fall
+     - at most 7.461 and 6.208 ns
+     - ss, 70 °C, 6.27 V
+   * - Crowbar, settle
+     - at most 0.783 % and 0.341 %
+     - ff, 0 °C, 6.93 V; ff, 70 °C, 6.6 V
+   * - Gate voltage at 6.27 V
+     - 3.311 to 3.353 V, over 3.3 V at all six points
+     - KY, ss, 0 °C (PH of PB's driver at ss, 70 °C)
+   * - Drain voltage at 6.27 V
+     - 3.301 to 3.343 V, over 3.3 V at all six points
+     - YN of KY's driver, ff, 0 °C
+   * - Bulk voltage at 6.27 V
+     - 3.268 to 3.343 V, over at tt, 0 °C and ff, 0 °C
+     - KY, ff, 0 °C
+   * - Well forward bias
+     - at most 0.614 V, over 0.4 V at ss, 70 °C (6.27 and 6.6 V) and ff, 0 °C, 6.93 V
+     - node h of NA's driver, ss, 70 °C, 6.27 V
+   * - VDDL returned
+     - 0.257 pC at ss, 70 °C, 6.27 V, none elsewhere
+     -
+   * - sg13_lv gate, drain, bulk
+     - at most 1.280, 1.299 and 1.26 V
+     - every point under 1.65 V
+   * - ``ls_delay_ns``
+     - 1.438 to 2.540 ns
+     - ``p_in`` rising at every point
+
+At tt, 0 °C, 6.6 V the unit draws 707.8 uW and the reference 940.5 uW, against 590.1 and 917.9 uW with the core-level sources (sign-off run of the repaired core): the shifters add 14.7 pJ a cycle to the unit and 2.8 pJ to the reference, and the ratio moves from 0.643 to 0.753. The target of 0.68 is missed at every point, and so is the stretch row's 0.75 at 17 of 18; the specification's 0.85 holds. The six high cells cost most, about 1.1 to 1.4 pJ each with their loads, then the two wide low cells at about 1.1 pJ. The next step that would save most is fewer shifted phases: with the phase logic on 0..VDDM after one shifter, as the next issue's generator allows, the ten low cells become plain 0..VDDM gates, which removes their latch fight (about 0.4 pJ a cell beyond the load), and the high cells could be kicked from that logic without a low latch of their own.
+
+The shifted unit also breaks figures that the core-level sources met. Every 6.27 V gate and drain figure is now 0.01 to 0.06 V over 3.3 V (it was 3.291 and 3.285 V), PB's and NA's driver midpoints forward-bias by up to 0.61 V at ss, 70 °C, and VDDL takes back 0.257 pC there. The shifter delays are compensated at tt only, and they scale by 1.4 to 1.5 from ff to ss, so the hand-overs that the ideal sources placed 0.15 to 0.5 ns apart drift by up to 0.5 ns: at ss, 70 °C ``p_in`` rises 2.54 ns after its source against 1.83 ns at tt, and ``nbs_in`` falls 0.91 ns after its source while ``nb_in`` falls 1.39 ns after. Paths of different shifter cells that hand over need the same delay at every corner, or the generator's taps must scale with them.
+
+Why the signed-off bench keeps its core-level sources
+------------------------------------------------------
+
+One pulse run of the shifted unit takes 122 to 126 s on one thread at tt, 0 °C, 6.6 V and at ss, 70 °C, 6.27 V, against 21.3 and 21.2 s for the unit without shifters at the same points: the 20 shifters bring 360 devices to the 82 MOS devices of the two cells. ``signoff run`` runs the pulse bench at 18 points, 30 mismatch samples and three corners for the stretch rows, so its spec group alone would take about 52 minutes on two cores, and ``.ci/run`` must end within 60. A run with the time step bounded at 50 ps instead of 20 ps took 57 s, but moved the worst device voltages by up to 27 mV, which is the margin that the 6.27 V rows hold, so the bench's step was not changed. Until the unit's run is shorter, the signed-off bench keeps the core-level sources, the own rows ``pulse_lv_vgs``, ``pulse_lv_vds`` and ``pulse_lv_vgb`` and the fault with an sg13_lv inverter on VDDM are not in ``signoff/powering8m.toml``, and the shifted figures above come from the side script. The open list says so under ``estack:size``.

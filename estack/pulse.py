@@ -5,10 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from estack import spice
-from estack.schematics import flatten, templates
+from estack.schematics import SHIFTED, flatten, shifted_net, templates
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-RAILS = {"vddh_u", "vddm_u", "vddl_u", "vddh_r", "vddm_r", "vss"}
+RAILS = {"vddh_u", "vddm_u", "vddl_u", "vddh_r", "vddm_r", "vddl_r", "vss"}
 PERIODS = 4
 
 # corner points of a design without a signoff configuration
@@ -21,6 +21,16 @@ DL_RANGE = (0.8, 1.4)
 # Allow this much rounding in ns on an event time, so that a pulse of exactly one edge is still
 # refused and an edge that ends exactly on the period is still kept.
 ROUNDING = 1e-6
+
+# edge of the 1.2 V phase sources in ns
+SOURCE_EDGE = 0.1
+
+# time in ns from the start of a run with 1.2 V sources to the core's first period, longer than
+# any shifter's delay, so that no source edge falls before the start of the run
+LEAD = 5.0
+
+# the reference's keeper sources and the core inputs whose shifters they drive
+REFERENCE_SOURCES = {"kxr_in": "kx_in", "kyr_in": "ky_in"}
 
 # cap_cmim at cap_typ, per um2 of plate and per um of edge
 MIM_AREA = 1.5e-15
@@ -106,26 +116,63 @@ def phases(timing):
     return table
 
 
+def shifter_of(phase):
+    """The shifter cell kind behind a phase source."""
+    return SHIFTED[REFERENCE_SOURCES.get(phase.name, phase.name)]
+
+
+def source_delays(phase, delays):
+    """The shifter's delay in ns at tt on a phase's rising and falling edge, from a sizing's
+    shifter_delay table, or none where no table is given."""
+    if delays is None:
+        return {"rise": 0.0, "fall": 0.0}
+    return delays[shifter_of(phase)]
+
+
+def shifter_ic(table):
+    """Initial levels of the shifters' latch nodes, each at its phase source's first level."""
+    found = []
+    for phase in table:
+        name = REFERENCE_SOURCES.get(phase.name, phase.name)
+        cell = ("xref." if phase.name in REFERENCE_SOURCES else "xunit.") + f"xs_{name}"
+        high = phase.starts_high
+        found += [(f"{cell}.q", "vm" if high else "0"), (f"{cell}.qb", "0" if high else "vm")]
+        if shifter_of(phase).startswith("shift_high"):
+            found += [(f"{cell}.h", "vh" if high else "vm"), (f"{cell}.hb", "vm" if high else "vh")]
+    return found
+
+
 def _edge_time(event, period, half):
     base = {"rise": 0.0, "fall": half, "next": period}[event.edge]
     return base, event.offset
 
 
-def pwl(phase, timing, periods=PERIODS):
-    """PWL points of one phase source over the run, with offsets scaled by dl."""
+def pwl(phase, timing, periods=PERIODS, delays=None):
+    """PWL points of one phase source over the run, with offsets scaled by dl.
+
+    With a shifter delay table the source is a 1.2 V phase on 0..VDDL with edges of SOURCE_EDGE,
+    each edge early by its shifter's delay at tt, so that the core input moves at the offset, and
+    the core's periods start LEAD ns into the run.
+    """
     period = timing["period"]
     half = period / 2 - timing["dead"]
-    edge = timing["edge"]
-    low, high = phase.low, phase.high
+    if delays is None:
+        edge, low, high, lead = timing["edge"], phase.low, phase.high, 0.0
+    else:
+        edge, low, high, lead = SOURCE_EDGE, "0", "vl", LEAD
+    shift = source_delays(phase, delays)
     start = high if phase.starts_high else low
     first, offset = _edge_time(phase.events[0], period, half)
-    points = [] if first + offset == 0 else [("0", start)]
+    points = [] if first + offset == 0 and lead == 0 else [("0", start)]
     for index in range(periods):
         for event in phase.events:
             base, offset = _edge_time(event, period, half)
             before, after = (low, high) if event.high else (high, low)
             sign = "-" if offset < 0 else "+"
-            time = f"{index * period + base:.10g}n{sign}dl*{abs(offset):.10g}n"
+            delay = shift["rise" if event.high else "fall"]
+            time = f"{lead + index * period + base:.10g}n{sign}dl*{abs(offset):.10g}n"
+            if delay:
+                time += f"-{delay:.10g}n"
             points.append((time, before))
             points.append((f"{time}+{edge:g}n", after))
     return points
@@ -136,38 +183,56 @@ def swing_middle(phase):
     return f"({phase.low} + {phase.high}) / 2"
 
 
-def event_times(phase, timing, dl=1.0):
-    """Event times of a phase source in ns from the start of its period, at dl."""
+def event_times(phase, timing, dl=1.0, delays=None):
+    """Event times of a phase source in ns from the start of its period, at dl, each early by
+    its shifter's delay where a delay table is given."""
     period = timing["period"]
     half = period / 2 - timing["dead"]
+    shift = source_delays(phase, delays)
     times = []
     for event in phase.events:
         base, offset = _edge_time(event, period, half)
-        times.append(base + dl * offset)
+        times.append(base + dl * offset - shift["rise" if event.high else "fall"])
     return times
 
 
-def clearance(phase, timing, dl):
+def _source_edge(timing, delays):
+    return timing["edge"] if delays is None else SOURCE_EDGE
+
+
+def clearance(phase, timing, dl, delays=None):
     """Least room in ns at dl between one edge's end and the next edge or either end of the period.
 
     It is below zero where edges overlap or leave the period.
     """
-    edge = timing["edge"]
-    times = event_times(phase, timing, dl)
+    edge = _source_edge(timing, delays)
+    times = event_times(phase, timing, dl, delays)
     gaps = [later - earlier - edge for earlier, later in zip(times, times[1:])]
     return min([times[0], timing["period"] - times[-1] - edge, *gaps])
 
 
-def order_fault(phase, timing, dl):
+def order_fault(phase, timing, dl, delays=None):
     """Why the edges of a phase source overlap or leave the period at dl, or None."""
     period = timing["period"]
-    edge = timing["edge"]
-    times = event_times(phase, timing, dl)
+    edge = _source_edge(timing, delays)
+    times = event_times(phase, timing, dl, delays)
     shown = ", ".join(f"{time:.6g}" for time in times)
     gaps = [later - earlier for earlier, later in zip(times, times[1:])]
     if any(gap <= edge + ROUNDING for gap in gaps):
         return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns overlap or are out of order, "
                 f"the closest two starting {min(gaps):.6g} ns apart with edges of {edge:g} ns")
+    if delays is not None:
+        # An edge before the start of the period follows the last edge of the period before,
+        # and the run starts LEAD ns early for it.
+        wrapped = times[0] + period - times[-1]
+        if wrapped <= edge + ROUNDING:
+            return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns overlap across the end "
+                    f"of the period, the first starting {wrapped:.6g} ns after the last with edges "
+                    f"of {edge:g} ns")
+        if times[0] < -LEAD + ROUNDING:
+            return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns start more than the "
+                    f"run's lead of {LEAD:g} ns before the period")
+        return None
     if times[0] < -ROUNDING:
         return (f"phase {phase.name} at dl = {dl:g}: edges at {shown} ns leave the period, "
                 f"the first {-times[0]:.6g} ns before its start")
@@ -177,11 +242,11 @@ def order_fault(phase, timing, dl):
     return None
 
 
-def _check_order(phase, timing):
+def _check_order(phase, timing, delays=None):
     """Refuse a phase source whose edges overlap or leave the period anywhere in DL_RANGE."""
     # Check both ends of the range only, because every event time is linear in dl.
     for dl in DL_RANGE:
-        fault = order_fault(phase, timing, dl)
+        fault = order_fault(phase, timing, dl, delays)
         if fault:
             raise ValueError(fault)
 
@@ -224,6 +289,8 @@ def bench_ports(found, design):
     unit.update(out="out_u", vddh="vddh_u", vddm="vddm_u", vddl="vddl_u")
     reference = {port: port for port in found[f"{design}_classd"].ports}
     reference.update(out="out_r", vddh="vddh_r", vddm="vddm_r", kx_in="kxr_in", ky_in="kyr_in")
+    if "vddl" in reference:
+        reference.update(vddl="vddl_r")
     return unit, reference
 
 
@@ -249,9 +316,15 @@ def bench(sizing, found, command, source, cp, periods=PERIODS):
     """The text of a design's pulse bench, with both cells on a load of cp farads."""
     design = sizing.design
     timing = sizing.timing
+    # 1.2 V sources only where the unit has its shifters
+    shifted = any(instance.name.startswith("xs_") for instance in found[design].instances)
+    if shifted and sizing.shifter_delay is None:
+        raise ValueError(f"{sizing.path}: shifter_delay is missing, so the 1.2 V sources of a unit "
+                         "with level shifters can't be timed")
+    delays = sizing.shifter_delay if shifted else None
     table = phases(timing)
     for phase in table:
-        _check_order(phase, timing)
+        _check_order(phase, timing, delays)
 
     core_ports, reference_ports = bench_ports(found, design)
     unit, reference = bench_devices(found, design)
@@ -263,15 +336,21 @@ def bench(sizing, found, command, source, cp, periods=PERIODS):
         unit_cell=design, classd=f"{design}_classd", core="xunit.xcore",
         core_pins=[core_ports[port] for port in found[design].ports],
         classd_pins=[reference_ports[port] for port in found[f"{design}_classd"].ports],
-        phases=[(phase, pwl(phase, timing, periods)) for phase in table],
+        phases=[(phase, pwl(phase, timing, periods, delays)) for phase in table],
         middle={phase.name: swing_middle(phase) for phase in table},
-        dl_range=DL_RANGE,
+        shifted=shifted,
+        driven={phase.name: (("xref." if phase.name in REFERENCE_SOURCES else "xunit.")
+                             + shifted_net(REFERENCE_SOURCES.get(phase.name, phase.name))
+                             if shifted else phase.name) for phase in table},
+        shifter_ic=shifter_ic(table) if delays is not None else [],
+        dl_range=DL_RANGE, lead=(0.0 if delays is None else LEAD) * 1e-9,
         timing=timing, period=period, periods=periods, cp=cp,
         load=load, load_text=load_text,
         c1=_storage(found, design), initial_s=sizing.initial["s"],
         unit=unit, reference=reference,
         unit_wells=_wells(unit), reference_wells=_wells(reference),
-        figure=_figure_name)
+        figure=_figure_name,
+        hv_models=("sg13_hv_nmos", "sg13_hv_pmos"), lv_models=("sg13_lv_nmos", "sg13_lv_pmos"))
     return text
 
 

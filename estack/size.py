@@ -110,6 +110,10 @@ def scaled_base(base, design, cp):
     factor = cp / (base["load_pf"] * 1e-12)
     cells = {}
     for suffix, devices in base["cells"].items():
+        if suffix.startswith("shift_"):
+            # the level shifters drive one gate each and keep their sizes at every load
+            cells[f"{design}_{suffix}"] = {name: dict(device) for name, device in devices.items()}
+            continue
         cell = {}
         for name, device in devices.items():
             device = dict(device)
@@ -533,6 +537,7 @@ def sizing_text(design, result, command, seed):
         "units": {"w": "um", "l": "um", "time": "ns"},
         "timing": timing,
         "initial": {"s": round(tt["s_max_v"] / design.vddh, 4)},
+        "shifter_delay": load_base()["shifter_delay"],
         "predicted": {name: {key: round(figures[key], 4) for key in PREDICTED}
                       for name, figures in result.predicted.items()},
         "cells": cells,

@@ -8,12 +8,15 @@ from pathlib import Path
 from estack.sizes import read_json
 from estack.spice import POINTS as CORNER_POINTS
 
-MIN_LENGTH = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5}
+MIN_LENGTH = {"sg13_hv_nmos": 0.6, "sg13_hv_pmos": 0.5, "sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13}
+# the kit's least MIM width (SG13G2 Layout Rules, MIM.a)
+MIM_NARROWEST = 1.14
 MODELS = (*MIN_LENGTH, "cap_cmim")
 TIMING = ("period", "edge", "share_up", "share_down", "dead", "kx_after_mp1", "ky_after_mn1",
           "reference_keeper_after", "sink_pulse")
-TOP_KEYS = ("written_by", "design", "units", "timing", "initial", "predicted", "cells")
-OPTIONAL = ("predicted",)
+TOP_KEYS = ("written_by", "design", "units", "timing", "initial", "shifter_delay", "predicted", "cells")
+OPTIONAL = ("predicted", "shifter_delay")
+SHIFTER_KINDS = ("shift_low", "shift_low_wide", "shift_mid", "shift_high", "shift_high_wide")
 POINTS = tuple(CORNER_POINTS)
 FIGURE_NAME = re.compile(r"[A-Za-z_]\w*")
 
@@ -31,6 +34,7 @@ class Sizing:
     initial: dict
     cells: dict
     predicted: dict = field(default_factory=dict)
+    shifter_delay: dict | None = None
 
     def devices(self, cell):
         if cell not in self.cells:
@@ -64,8 +68,10 @@ def _device(path, where, entry):
 
     if model == "cap_cmim":
         return {"model": model,
-                "w": _number(path, f"{where}.w", entry["w"], 7.0, "at least 7 um", above=False),
-                "l": _number(path, f"{where}.l", entry["l"], 7.0, "at least 7 um", above=False)}
+                "w": _number(path, f"{where}.w", entry["w"], MIM_NARROWEST, f"at least {MIM_NARROWEST} um",
+                             above=False),
+                "l": _number(path, f"{where}.l", entry["l"], MIM_NARROWEST, f"at least {MIM_NARROWEST} um",
+                             above=False)}
 
     shortest = MIN_LENGTH[model]
     fingers = entry["ng"]
@@ -83,6 +89,32 @@ def _device(path, where, entry):
                          f"at least {shortest} um for {model}", above=False),
             "ng": fingers,
             "isolated": isolated}
+
+
+def _shifter_delay(path, table):
+    """Each shifter kind's delay in ns at tt on its rising and falling edge."""
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: shifter_delay must be an object of {', '.join(SHIFTER_KINDS)}, each "
+                          "with its rise and fall delay in ns")
+    missing = [kind for kind in SHIFTER_KINDS if kind not in table]
+    extra = sorted(set(table) - set(SHIFTER_KINDS))
+    if missing or extra:
+        what = f"{missing[0]} is missing" if missing else f"{extra[0]} is not a shifter kind"
+        raise SizingError(f"{path}: shifter_delay must hold exactly {', '.join(SHIFTER_KINDS)} ({what})")
+    checked = {}
+    for kind in SHIFTER_KINDS:
+        edges = table[kind]
+        if not isinstance(edges, dict):
+            raise SizingError(f"{path}: shifter_delay.{kind} must hold exactly rise and fall in ns")
+        for edge in ("rise", "fall"):
+            if edge not in edges:
+                raise SizingError(f"{path}: shifter_delay.{kind}.{edge} is missing")
+        extra = sorted(set(edges) - {"rise", "fall"})
+        if extra:
+            raise SizingError(f"{path}: shifter_delay.{kind}.{extra[0]} is not a key (rise, fall)")
+        checked[kind] = {edge: _number(path, f"shifter_delay.{kind}.{edge}", edges[edge], 0.0,
+                                       "a delay in ns above 0") for edge in ("rise", "fall")}
+    return checked
 
 
 def _predicted(path, predicted):
@@ -158,6 +190,7 @@ def load_sizing(path, design=None):
                           "a fraction of VDDH between 0 and 1")
 
     predicted = _predicted(path, data["predicted"]) if "predicted" in data else {}
+    shifter_delay = _shifter_delay(path, data["shifter_delay"]) if "shifter_delay" in data else None
 
     cells = data["cells"]
     if not isinstance(cells, dict) or not cells:
@@ -171,4 +204,4 @@ def load_sizing(path, design=None):
 
     return Sizing(path, data["written_by"], data["design"],
                   {key: float(timing[key]) for key in TIMING}, {"s": float(initial["s"])}, checked,
-                  predicted)
+                  predicted, shifter_delay)

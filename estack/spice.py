@@ -91,6 +91,7 @@ def header(job):
         f"* estack run {job.label}: {corner.name} ({corner.process}, {corner.temp:g} C, "
         f"{corner.vdd:g} V, cap_{corner.passives})" + (f", seed {job.seed}" if suffix else ""),
         f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}{suffix}",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}{suffix}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner.passives}{suffix}",
         f".temp {corner.temp:g}",
     ]

@@ -79,6 +79,10 @@ def _devices(netlist):
 def test_netlist_holds_every_sized_device(sizing, found):
     cells = _devices(NETLISTS / "powering8m.spice")
     cells.update(_devices(NETLISTS / "powering8m_classd.spice"))
+    # the level shifters are blocks of their own until the unit takes its inputs through them
+    for name in found:
+        if name not in cells:
+            cells.update(_devices(NETLISTS / f"{name}.spice"))
     print(f"netlisted subcircuits: {', '.join(sorted(cells))}")
     for name, block in found.items():
         lines = cells[name]

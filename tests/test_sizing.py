@@ -94,7 +94,7 @@ BAD = {
     "fractional_fingers.json": "cells.powering8m_stack.MN1.ng must be a whole number of fingers",
     "isolated_pmos.json": "cells.powering8m_stack.MP1.isolated is allowed for sg13_hv_nmos only",
     "unknown_model.json": "cells.powering8m_stack.MN1.model = 'nokit_nmos' is not one of",
-    "cap_under_minimum.json": "cells.powering8m_storage.C1.w = 6.99 is out of range, at least 7 um",
+    "cap_under_minimum.json": "cells.powering8m_storage.C1.w = 1.13 is out of range, at least 1.14 um",
     "share_up_at_half_period.json": "timing.share_up = 61.5 is out of range",
     "initial_at_one.json": "initial.s = 1 is out of range",
     "predicted_as_list.json": "predicted must be an object with at least one corner point",

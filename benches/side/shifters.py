@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Level-shifter candidates at the corners."""
+"""Level-shifter candidates, and the unit's generated shifter cells, at the corners."""
 
 import argparse
 import re
@@ -34,6 +34,16 @@ CANDIDATES = {
     "shift_high_kick": "high",
 }
 
+# the shifter cells that estack schematics writes, netlisted by make netlist, and their output side
+GENERATED = {
+    "powering8m_shift_low": "low",
+    "powering8m_shift_low_wide": "low",
+    "powering8m_shift_mid": "mid",
+    "powering8m_shift_high": "high",
+    "powering8m_shift_high_wide": "high",
+}
+NETLISTS = ROOT / "build" / "netlist"
+
 # the specification's points and the two crossings where the 1.2 V input is weakest
 CORNERS = (
     spice.Corner("tt", "tt", 27.0, 6.6, "typ"),
@@ -41,6 +51,13 @@ CORNERS = (
     spice.Corner("ff", "ff", 0.0, 6.93, "bcs"),
     spice.Corner("ss_cold", "ss", 0.0, 6.27, "wcs"),
     spice.Corner("ff_hot", "ff", 70.0, 6.27, "bcs"),
+)
+
+# the generated cells at the six points of the 6.27 V rows and at tt
+LOW_SUPPLY = (
+    spice.Corner("tt", "tt", 27.0, 6.6, "typ"),
+    *(spice.Corner(f"{process}_{temp}_6.27", process, float(temp), 6.27, passives)
+      for process, passives in (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs")) for temp in (0, 70)),
 )
 
 DEVICE = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_(?:hv|lv)_[np]mos)\b", re.IGNORECASE)
@@ -95,7 +112,7 @@ def deck(cell, side, corner, cells=CELLS, load=LOAD):
     """A deck that drives one cell from a 1.2 V clock and measures its second period."""
     devices = cell_devices(cells, cell)
     pins = "in out vddh vddm vddl vss" if side == "high" else "in out vddm vddl vss"
-    middle = "0.75 * vdd_v" if side == "high" else "vdd_v / 4"
+    middle = {"high": "0.75 * vdd_v", "low": "vdd_v / 4", "mid": "(vdd_v / 2 + vl_v) / 2"}[side]
     floor = "vddm" if side == "high" else "vss"
     start, stop = 1.1 * PERIOD, 2.1 * PERIOD
     lines = [
@@ -148,7 +165,7 @@ def run_one(cell, side, corner, folder=RUNS, cells=CELLS):
 
 
 COLUMNS = (
-    ("cell", "cell", 18, ""),
+    ("cell", "cell", 26, ""),
     ("corner", "corner", 7, ""),
     ("rise ns", "delay_rise_ns", 7, ".3f"),
     ("fall ns", "delay_fall_ns", 7, ".3f"),
@@ -169,12 +186,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workers", type=int, default=spice.cores())
     parser.add_argument("--cells", nargs="*", default=list(CANDIDATES))
+    parser.add_argument("--generated", action="store_true",
+                        help="run the unit's generated shifter cells from build/netlist instead")
     args = parser.parse_args(argv)
-    unknown = [cell for cell in args.cells if cell not in CANDIDATES]
-    if unknown:
-        parser.error(f"{unknown[0]} is not one of {', '.join(CANDIDATES)}")
-
-    plan = [(cell, CANDIDATES[cell], corner) for cell in args.cells for corner in CORNERS]
+    if args.generated:
+        missing = [cell for cell in GENERATED if not (NETLISTS / f"{cell}.spice").is_file()]
+        if missing:
+            parser.error(f"{NETLISTS / missing[0]}.spice is missing, run make netlist first")
+        plan = [(cell, side, corner, RUNS, NETLISTS / f"{cell}.spice")
+                for cell, side in GENERATED.items() for corner in LOW_SUPPLY]
+    else:
+        unknown = [cell for cell in args.cells if cell not in CANDIDATES]
+        if unknown:
+            parser.error(f"{unknown[0]} is not one of {', '.join(CANDIDATES)}")
+        plan = [(cell, CANDIDATES[cell], corner) for cell in args.cells for corner in CORNERS]
     print(f"shifters: {len(plan)} runs on {args.workers} workers, {LOAD * 1e15:g} fF load, "
           f"{PERIOD * 1e9:g} ns period", flush=True)
     with ThreadPoolExecutor(args.workers) as pool:

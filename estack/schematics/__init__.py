@@ -51,6 +51,14 @@ def _pmos(d, g, s, b):
     return "sg13_hv_pmos", {"d": d, "g": g, "s": s, "b": b}
 
 
+def _lvn(d, g, s, b):
+    return "sg13_lv_nmos", {"d": d, "g": g, "s": s, "b": b}
+
+
+def _lvp(d, g, s, b):
+    return "sg13_lv_pmos", {"d": d, "g": g, "s": s, "b": b}
+
+
 def _cap(top, bottom):
     return "cap_cmim", {"c0": top, "c1": bottom}
 
@@ -153,6 +161,78 @@ SHARE_DRIVE_PORTS = (["nb_in", "nbs_in", "pa_in", "pas_in"], ["gnb", "gpa", "vdd
 
 STORAGE_PORTS = ([], ["s", "vss"])
 
+# level shifters from 0..VDDL
+# The latch on 0..VDDM is pulled down on one side by an NMOS gated from VDDL, and each latch node
+# is held by an NMOS keeper from the other node, so that no node floats while its input device
+# turns off. DT and DF, each a device with its drain and source on the latch node, take back the
+# charge that the input device's gate edge puts on that node, so that the node stays within the
+# rails. The output follows in through two inverters from q.
+LATCH_LOW = {
+    "IP": _lvp("inb", "in", "vddl", "vddl"),
+    "IN": _lvn("inb", "in", "vss", "vss"),
+    "NT": _nmos("qb", "in", "vss", "vss"),
+    "NF": _nmos("q", "inb", "vss", "vss"),
+    "DT": _nmos("qb", "inb", "qb", "vss"),
+    "DF": _nmos("q", "in", "q", "vss"),
+    "PT": _pmos("qb", "q", "vddm", "vddm"),
+    "PF": _pmos("q", "qb", "vddm", "vddm"),
+    "KT": _nmos("qb", "q", "vss", "vss"),
+    "KF": _nmos("q", "qb", "vss", "vss"),
+}
+SHIFT_LOW = {
+    **LATCH_LOW,
+    "BP": _pmos("o", "q", "vddm", "vddm"),
+    "BN": _nmos("o", "q", "vss", "vss"),
+    "OP": _pmos("out", "o", "vddm", "vddm"),
+    "ON": _nmos("out", "o", "vss", "vss"),
+}
+SHIFT_LOW_PORTS = (["in"], ["out", "vddm", "vddl", "vss"])
+
+# The same cell with its output between VDDL and VDDM, for the three-level drivers' inputs spc_in,
+# whose inverter has its low rail on VDDL, so that its PMOS never holds VDDM from gate to drain
+# while PC's gate coupling lifts its drain above VDDM.
+SHIFT_MID = {**SHIFT_LOW, "ON": _nmos("out", "o", "vddl", "vss")}
+
+# The same latch, then fast complementary edges a and ab on 0..VDDM that kick a latch on
+# VDDM..VDDH through CA and CB, so that the upper latch draws only its own completion from VDDH.
+SHIFT_HIGH = {
+    **LATCH_LOW,
+    "A1P": _pmos("a1", "q", "vddm", "vddm"),
+    "A1N": _nmos("a1", "q", "vss", "vss"),
+    "AP": _pmos("a", "a1", "vddm", "vddm"),
+    "AN": _nmos("a", "a1", "vss", "vss"),
+    "BP": _pmos("ab", "a", "vddm", "vddm"),
+    "BN": _nmos("ab", "a", "vss", "vss"),
+    "CA": _cap("h", "a"),
+    "CB": _cap("hb", "ab"),
+    "HP1": _pmos("h", "hb", "vddh", "vddh"),
+    "HN1": _nmos("h", "hb", "vddm", "vddm"),
+    "HP2": _pmos("hb", "h", "vddh", "vddh"),
+    "HN2": _nmos("hb", "h", "vddm", "vddm"),
+    "O1P": _pmos("o", "h", "vddh", "vddh"),
+    "O1N": _nmos("o", "h", "vddm", "vddm"),
+    "OP": _pmos("out", "o", "vddh", "vddh"),
+    "ON": _nmos("out", "o", "vddm", "vddm"),
+}
+SHIFT_HIGH_PORTS = (["in"], ["out", "vddh", "vddm", "vddl", "vss"])
+
+# the shifter cell of each core input, by the input's load
+SHIFTED = {
+    "p_in": "shift_high_wide", "n_in": "shift_low", "kx_in": "shift_low", "ky_in": "shift_high",
+    "nb_in": "shift_low_wide", "nbs_in": "shift_low", "pa_in": "shift_low_wide", "pas_in": "shift_low",
+    "na_sh_in": "shift_high", "na_kh_in": "shift_high", "na_spc_in": "shift_mid", "na_sl_in": "shift_low",
+    "pb_sh_in": "shift_high", "pb_kh_in": "shift_high", "pb_spc_in": "shift_mid", "pb_sl_in": "shift_low",
+}
+SHIFTERS = {"shift_low": (SHIFT_LOW_PORTS, SHIFT_LOW), "shift_mid": (SHIFT_LOW_PORTS, SHIFT_MID),
+            "shift_low_wide": (SHIFT_LOW_PORTS, SHIFT_LOW),
+            "shift_high": (SHIFT_HIGH_PORTS, SHIFT_HIGH),
+            "shift_high_wide": (SHIFT_HIGH_PORTS, SHIFT_HIGH)}
+
+
+def shifted_net(port):
+    """The net between a 1.2 V input's shifter and the core."""
+    return f"{port}_s"
+
 CORE_INPUTS = ["p_in", "n_in", "kx_in", "ky_in", "nb_in", "nbs_in", "pa_in", "pas_in",
                "na_sh_in", "na_kh_in", "na_spc_in", "na_sl_in",
                "pb_sh_in", "pb_kh_in", "pb_spc_in", "pb_sl_in"]
@@ -169,8 +249,15 @@ TITLES = {
     "share_drive": "NB and PA gate drivers, falling edges into vss",
     "storage": "storage capacitor C1",
     "core": "power core of the unit",
-    "unit": "pulser unit, the power core until the phase generator and the shifters are drawn",
+    "unit": "pulser unit, the power core until the phase generator and the shifters are in it",
     "classd": "stacked class-D reference",
+    "unit_shifted": "pulser unit, the power core behind its level shifters, driven from 1.2 V phases",
+    "classd_shifted": "stacked class-D reference behind its level shifters",
+    "shift_low": "level shifter from 0..VDDL to 0..VDDM",
+    "shift_mid": "level shifter from 0..VDDL to VDDL..VDDM",
+    "shift_low_wide": "level shifter from 0..VDDL to 0..VDDM, wide output",
+    "shift_high": "level shifter from 0..VDDL to VDDM..VDDH",
+    "shift_high_wide": "level shifter from 0..VDDL to VDDM..VDDH, wide output",
 }
 
 
@@ -201,8 +288,12 @@ def _same(ports, **renamed):
     return {port: renamed.get(port, port) for port in _order(ports)}
 
 
-def blocks(sizing):
-    """Every block of a design's core and reference, keyed by cell name."""
+def blocks(sizing, shifted=False):
+    """Every block of a design's core and reference, keyed by cell name.
+
+    With shifted, the unit and the reference take their inputs from 0..VDDL through their level
+    shifters; without, the shifter cells are blocks of their own and both cells take their
+    inputs at the core's levels."""
     design = sizing.design
 
     def cell(suffix):
@@ -213,6 +304,11 @@ def blocks(sizing):
         return Block(name, TITLES[suffix], _order(ports), frozenset(ports[0]),
                      _devices(sizing, name, topology))
 
+    # A sizing with any shifter cell must hold them all; one without gets no shifter blocks.
+    with_shifters = any(cell(suffix) in sizing.cells for suffix in SHIFTERS)
+    if shifted and not with_shifters:
+        raise SizingError(f"{sizing.path}: cells.{cell('shift_low')} is missing, so the unit has no "
+                          "level shifters to take its inputs from 0..VDDL")
     found = {}
     for suffix, ports, topology in [
         ("stack", STACK_PORTS, STACK),
@@ -222,6 +318,8 @@ def blocks(sizing):
         ("level3_na", LEVEL3_PORTS, LEVEL3),
         ("level3_pb", LEVEL3_PORTS, LEVEL3),
         ("share_drive", SHARE_DRIVE_PORTS, SHARE_DRIVE),
+        *[(suffix, ports, topology) for suffix, (ports, topology) in SHIFTERS.items()
+          if with_shifters],
     ]:
         found[cell(suffix)] = block(suffix, ports, topology)
 
@@ -256,16 +354,35 @@ def blocks(sizing):
     ]
     found[core.name] = core
 
-    unit = Block(design, TITLES["unit"], list(core.ports), frozenset(CORE_INPUTS))
-    unit.instances = [Instance("xcore", core.name, {port: port for port in core.ports})]
-    found[unit.name] = unit
+    def shifters(inputs):
+        for port in inputs:
+            kind = SHIFTED[port]
+            ports = SHIFTERS[kind][0]
+            yield Instance(f"xs_{port}", cell(kind), _same(ports, **{"in": port, "out": shifted_net(port)}))
 
-    classd = Block(cell("classd"), TITLES["classd"], ["out", "vddh", "vddm", "vss", *CLASSD_INPUTS],
-                   frozenset(CLASSD_INPUTS))
-    classd.instances = [
-        Instance("xstack", reference_stack, _same(STACK_PORTS)),
-        Instance("xdrive", cell("stack_drive"), _same(STACK_DRIVE_PORTS)),
-    ]
+    if shifted:
+        unit = Block(design, TITLES["unit_shifted"], list(core.ports), frozenset(CORE_INPUTS))
+        unit.instances = [Instance("xcore", core.name, {port: shifted_net(port) if port in CORE_INPUTS
+                                                        else port for port in core.ports}),
+                          *shifters(CORE_INPUTS)]
+        classd = Block(cell("classd"), TITLES["classd_shifted"], ["out", *RAILS, *CLASSD_INPUTS],
+                       frozenset(CLASSD_INPUTS))
+        classd.instances = [
+            Instance("xstack", reference_stack, _same(STACK_PORTS)),
+            Instance("xdrive", cell("stack_drive"),
+                     _same(STACK_DRIVE_PORTS, **{port: shifted_net(port) for port in CLASSD_INPUTS})),
+            *shifters(CLASSD_INPUTS),
+        ]
+    else:
+        unit = Block(design, TITLES["unit"], list(core.ports), frozenset(CORE_INPUTS))
+        unit.instances = [Instance("xcore", core.name, {port: port for port in core.ports})]
+        classd = Block(cell("classd"), TITLES["classd"], ["out", "vddh", "vddm", "vss", *CLASSD_INPUTS],
+                       frozenset(CLASSD_INPUTS))
+        classd.instances = [
+            Instance("xstack", reference_stack, _same(STACK_PORTS)),
+            Instance("xdrive", cell("stack_drive"), _same(STACK_DRIVE_PORTS)),
+        ]
+    found[unit.name] = unit
     found[classd.name] = classd
 
     unused = sorted(set(sizing.cells) - set(found))
@@ -320,10 +437,13 @@ def templates(*folders):
 
 
 SYMBOLS = {"sg13_hv_nmos": "sg13g2_pr/sg13_hv_nmos.sym", "sg13_hv_pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+           "sg13_lv_nmos": "sg13g2_pr/sg13_lv_nmos.sym", "sg13_lv_pmos": "sg13g2_pr/sg13_lv_pmos.sym",
            "cap_cmim": "sg13g2_pr/cap_cmim.sym"}
 PIN_PLACES = {
     "sg13_hv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
     "sg13_hv_pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
+    "sg13_lv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "sg13_lv_pmos": {"s": (20, -30), "g": (-20, 0), "d": (20, 30), "b": (20, 0)},
     "cap_cmim": {"c0": (0, -30), "c1": (0, 30)},
 }
 COLUMN = 200

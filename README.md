@@ -38,7 +38,7 @@ estack needs these on PATH: `signoff` (the sign-off command), ngspice, xschem, K
 | Guard-ring check (`make check-rings`) | fails any MOS device that no guard ring of the right type encloses |
 | Everything else of the plan | open, one row each in `signoff/pending` |
 
-`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/powering8m/pulse.sp` from the sizing and the load of `designs/powering8m.toml`. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `make netlist DESIGN=NAME` netlists the schematics of any design into `build/netlist/`. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, `--mc N` adds `--samples N`, and every `--at NAME=VALUES` is passed on as given. It judges nothing, and its exit status is the worst of the runs. A design without `signoff/NAME.toml`, such as stim15m, is run by `estack.spice` instead, at tt, ss and ff with one value each of `temp`, `vdd` or `dl` from `--at`. `estack size designs/powering8m.toml` characterises the devices if `designs/powering8m/devices.json` is missing or stale, sizes the power core from its loss model, prints the predicted figures per corner and the energy over a sweep of C1, and writes `sizing.json`, the schematics and the pulse bench. A sized point that breaks a constraint is printed and not written. `estack size designs/powering8m.toml --keep` keeps the switch widths and C1 of the present sizing and sets only the times again. The other subcommands (`signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`, and the sizing in the guide "Sizing the power core". The level-shifter candidates, simulated by `benches/side/shifters.py`, are compared in the guide "Level shifters from 1.2 V logic".
+`estack draw powering8m` draws the output stack at the sizes that `designs/powering8m/sizing.json` gives under `cells.powering8m_stack`, and writes `build/gds/powering8m_stack.gds`. A missing or bad sizing file, or a stack that the floorplan can't draw, stops it with a message that names the file and the key, and nothing is written. `estack derive` prints the cycle's expressions and its figures for every design, and `estack derive --check designs/powering8m.toml` holds them to ngspice (see `doc/cycle.rst`). `estack schematics powering8m` rewrites the xschem schematics and symbols in `designs/powering8m/` and the pulse bench `benches/powering8m/pulse.sp` from the sizing and the load of `designs/powering8m.toml`. Each generated file names that command in its first lines, and a test holds the committed files to a fresh generation. `make netlist DESIGN=NAME` netlists the schematics of any design into `build/netlist/`. `estack bench powering8m --corners tt,ss,ff` runs `signoff sim signoff/powering8m.toml pulse --schematic --corner C` for each corner and passes its output through unchanged, `--mc N` adds `--samples N`, and every `--at NAME=VALUES` is passed on as given. It judges nothing, and its exit status is the worst of the runs. A design without `signoff/NAME.toml`, such as stim15m, is run by `estack.spice` instead, at tt, ss and ff with one value each of `temp`, `vdd` or `dl` from `--at`. `estack size designs/powering8m.toml` characterises the devices if `designs/powering8m/devices.json` is missing or stale, sizes the power core from its loss model, prints the predicted figures per corner and the energy over a sweep of C1, and writes `sizing.json`, the schematics and the pulse bench. A sized point that breaks a constraint is printed and not written. `estack size designs/powering8m.toml --keep` keeps the switch widths and C1 of the present sizing and sets only the times again. The other subcommands (`signoff`, `views`, `datasheet`, `extract`) exit with status 2 and say that they are not built yet. The power core and its bench are described in `doc/power_core.rst`, and the sizing in the guide "Sizing the power core". The level-shifter candidates, simulated by `benches/side/shifters.py`, are compared in the guide "Level shifters from 1.2 V logic". `estack schematics` also writes the five level-shifter cells of the sizing (`powering8m_shift_*`), which `make netlist` netlists and `python3 benches/side/shifters.py --generated` characterises; `python3 benches/side/shifted_unit.py` runs the pulse bench on the unit and the reference behind their shifters from 1.2 V sources. The signed-off pulse bench does not hold the shifters yet, for the reason that the same guide gives.
 
 ## Design configurations
 

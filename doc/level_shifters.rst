@@ -330,6 +330,44 @@ At tt, 0 °C, 6.6 V the unit draws 707.8 uW and the reference 940.5 uW, against 
 
 The shifted unit also breaks figures that the core-level sources met. Every 6.27 V gate and drain figure is now 0.01 to 0.06 V over 3.3 V (it was 3.291 and 3.285 V), PB's and NA's driver midpoints forward-bias by up to 0.61 V at ss, 70 °C, and VDDL takes back 0.257 pC there. The shifter delays are compensated at tt only, and they scale by 1.4 to 1.5 from ff to ss, so the hand-overs that the ideal sources placed 0.15 to 0.5 ns apart drift by up to 0.5 ns: at ss, 70 °C ``p_in`` rises 2.54 ns after its source against 1.83 ns at tt, and ``nbs_in`` falls 0.91 ns after its source while ``nb_in`` falls 1.39 ns after. Paths of different shifter cells that hand over need the same delay at every corner, or the generator's taps must scale with them.
 
+The same script at the specification's three corners (``--points tt_27_6.6,ss_70_6.27,ff_0_6.93``) gave ``ls_delay_ns`` of 1.831 ns at tt, 2.540 ns at ss and 1.438 ns at ff, each on ``p_in``'s rising edge, and a ratio of 0.756 at tt. With the phase offsets scaled as the delay line would scale them at ss (``--points ss_70_6.27 --dl 1.291``) the unit rose in 8.73 ns and fell in 7.20 ns (8.55 ns rise with the core-level sources), its wells stayed at or below 0.271 V and VDDL drew 0.325 pC net, so the well and VDDL misses at ss, 70 °C come from offsets that do not scale with the shifters; KY's gate figure stayed at 3.357 V. The table gives the difference between the delays of the two paths of each hand-over (first minus second), from the same runs; the shifter delay table compensates the difference at tt, so what moves the hand-over is its change from tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hand-over (first, second path)
+     - tt (ns)
+     - ss, 70 °C, 6.27 V (ns)
+     - ff, 0 °C, 6.93 V (ns)
+   * - KY off, MP1 on (``ky_in`` rise, ``p_in`` rise)
+     - -0.118
+     - -0.147
+     - -0.099
+   * - KX off, MN1 on (``kx_in`` fall, ``n_in`` fall)
+     - -0.005
+     - -0.006
+     - -0.004
+   * - NB's sink, NB's driver (``nbs_in`` rise, ``nb_in`` rise)
+     - -0.407
+     - -0.530
+     - -0.323
+   * - PA's sink, PA's driver (``pas_in`` rise, ``pa_in`` rise)
+     - -0.327
+     - -0.423
+     - -0.265
+   * - NA's driver, PS against PC (``na_sh_in`` fall, ``na_spc_in`` fall)
+     - 0.270
+     - 0.312
+     - 0.238
+   * - PB's driver, PS against PC (``pb_sh_in`` rise, ``pb_spc_in`` rise)
+     - 0.550
+     - 0.696
+     - 0.454
+
+Paths through the same cell (KX and MN1) stay within 0.01 ns of each other at every corner; paths through different cells move by up to 0.15 ns between tt and ss.
+
+Two attempts on the KY figure were run with the side script's cells and bench, changed in memory, at the six 6.27 V points (not committed). The worst event is MP1's turn-on: ``ky_in`` rises 0.1 ns after ``p_in`` at ss, 0 °C, the fast fall of MP1's gate pulls y 0.12 V below VDDM through MP1's gate-drain capacitance while KY still holds it, and the rising input of KY's driver kicks KY's gate 0.1 V above VDDH, so KY sees 3.353 V from gate to drain. Driving ``p_in`` through ``shift_high`` (2/1 um output) instead of ``shift_high_wide`` slowed MP1's gate and took KY off the list (gate figure 3.302 to 3.347 V, now PC of NA's driver at ss, 0 °C), but MP1's drain reached 3.484 V at ss, 70 °C, because y fell towards out between KY's release and MP1's turn-on. Keeping ``shift_high_wide`` and releasing KY 0.4 ns after MP1's turn-on instead of 0.15 ns gave gate and drain figures of 3.302 to 3.347 V, with PH of PB's driver at 3.30 to 3.31 V and PC of NA's driver at 3.347 V at ss, 0 °C, and left the VDDL return and the wells as they were. Neither attempt brings every 6.27 V figure under 3.3 V, so the phase table and the cells were left as they are.
+
 Why the signed-off bench keeps its core-level sources
 ------------------------------------------------------
 

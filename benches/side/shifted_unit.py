@@ -9,6 +9,7 @@ given points, one ngspice thread per run.
 
     python3 benches/side/shifted_unit.py                 the 18 points of the specification
     python3 benches/side/shifted_unit.py --points ss_70_6.27,tt_27_6.6 --workers 2
+    python3 benches/side/shifted_unit.py --points ss_70_6.27 --dl 1.291   phase offsets scaled
 """
 
 import argparse
@@ -86,9 +87,15 @@ def main():
     parser.add_argument("--points", default=",".join(f"{p}_{t}_{v}" for p in ("tt", "ss", "ff")
                                                        for t in (0, 70) for v in (6.27, 6.6, 6.93)))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--dl", type=float, default=1.0, help="delay-line scale of the phase offsets (1)")
     args = parser.parse_args()
+    low, high = pulse.DL_RANGE
+    if not low <= args.dl <= high:
+        parser.error(f"--dl = {args.dl:g} is outside {low:g} to {high:g}, the range the sources are checked for")
     deck, netlists = build()
-    jobs = [pulse_job(corner.name, corner, deck=deck, netlists=netlists) for corner in points(args.points)]
+    suffix = "" if args.dl == 1.0 else f"_dl{args.dl:g}"
+    jobs = [pulse_job(corner.name + suffix, corner, dl=args.dl, deck=deck, netlists=netlists)
+            for corner in points(args.points)]
     for job in jobs:
         job.expect = FIGURES
     for result in spice.run_all(jobs, FOLDER / "runs", workers=args.workers):

@@ -91,3 +91,28 @@ def test_worst_device_in_either_order(study, tmp_path, cell):
     assert row["hv_vds_max_v"] == pytest.approx(corner.vdd / 2, abs=0.02)
     assert row["lv_vds_max_v_at"] == "xthin"
     assert row["lv_vds_max_v"] == pytest.approx(1.2 * corner.vdd / 6.6, abs=0.01)
+
+
+# the unit behind its shifters
+@pytest.fixture(scope="module")
+def shifted():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches" / "side"))
+    spec = importlib.util.spec_from_file_location("shifted_unit", ROOT / "benches" / "side" / "shifted_unit.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_points_name_process_temperature_and_supply(shifted):
+    found = shifted.points("ss_70_6.27,ff_0_6.93")
+    print(found)
+    assert [(c.name, c.process, c.temp, c.vdd, c.passives) for c in found] == [
+        ("ss_70_6.27", "ss", 70.0, 6.27, "wcs"), ("ff_0_6.93", "ff", 0.0, 6.93, "bcs")]
+
+
+@pytest.mark.parametrize("text", ["ss_70", "sf_70_6.27", "ss_hot_6.27", ""])
+def test_garbled_point_is_refused(shifted, text):
+    print(f"point {text!r}")
+    with pytest.raises(SystemExit, match="is not PROCESS_TEMP_VDD"):
+        shifted.points(text)

@@ -45,9 +45,12 @@ def points(text):
     found = []
     for name in text.split(","):
         parts = name.strip().split("_")
-        if len(parts) != 3 or parts[0] not in PASSIVES:
+        try:
+            process, temp, vdd = parts[0], float(parts[1]), float(parts[2])
+        except (IndexError, ValueError):
+            process = None
+        if len(parts) != 3 or process not in PASSIVES:
             raise SystemExit(f"shifted_unit: point {name!r} is not PROCESS_TEMP_VDD, such as ss_70_6.27")
-        process, temp, vdd = parts[0], float(parts[1]), float(parts[2])
         found.append(spice.Corner(name.strip(), process, temp, vdd, PASSIVES[process]))
     return found
 

@@ -129,12 +129,18 @@ def source_delays(phase, delays):
     return delays[shifter_of(phase)]
 
 
+def _shifter_path(phase, what):
+    """A shifter's instance (xs_INPUT) or output net (INPUT_s) as the bench names it."""
+    port = REFERENCE_SOURCES.get(phase.name, phase.name)
+    cell = "xref." if phase.name in REFERENCE_SOURCES else "xunit."
+    return cell + (f"xs_{port}" if what == "instance" else shifted_net(port))
+
+
 def shifter_ic(table):
     """Initial levels of the shifters' latch nodes, each at its phase source's first level."""
     found = []
     for phase in table:
-        name = REFERENCE_SOURCES.get(phase.name, phase.name)
-        cell = ("xref." if phase.name in REFERENCE_SOURCES else "xunit.") + f"xs_{name}"
+        cell = _shifter_path(phase, "instance")
         high = phase.starts_high
         found += [(f"{cell}.q", "vm" if high else "0"), (f"{cell}.qb", "0" if high else "vm")]
         if shifter_of(phase).startswith("shift_high"):
@@ -200,13 +206,14 @@ def _source_edge(timing, delays):
     return timing["edge"] if delays is None else SOURCE_EDGE
 
 
-def clearance(phase, timing, dl, delays=None):
+def clearance(phase, timing, dl):
     """Least room in ns at dl between one edge's end and the next edge or either end of the period.
 
-    It is below zero where edges overlap or leave the period.
+    It is below zero where edges overlap or leave the period. It holds for the core-level sources,
+    whose edges stay inside the period; order_fault checks the 1.2 V sources.
     """
-    edge = _source_edge(timing, delays)
-    times = event_times(phase, timing, dl, delays)
+    edge = timing["edge"]
+    times = event_times(phase, timing, dl)
     gaps = [later - earlier - edge for earlier, later in zip(times, times[1:])]
     return min([times[0], timing["period"] - times[-1] - edge, *gaps])
 
@@ -339,11 +346,9 @@ def bench(sizing, found, command, source, cp, periods=PERIODS):
         phases=[(phase, pwl(phase, timing, periods, delays)) for phase in table],
         middle={phase.name: swing_middle(phase) for phase in table},
         shifted=shifted,
-        driven={phase.name: (("xref." if phase.name in REFERENCE_SOURCES else "xunit.")
-                             + shifted_net(REFERENCE_SOURCES.get(phase.name, phase.name))
-                             if shifted else phase.name) for phase in table},
-        shifter_ic=shifter_ic(table) if delays is not None else [],
-        dl_range=DL_RANGE, lead=(0.0 if delays is None else LEAD) * 1e-9,
+        driven={phase.name: _shifter_path(phase, "net") if shifted else phase.name for phase in table},
+        shifter_ic=shifter_ic(table) if shifted else [],
+        dl_range=DL_RANGE, lead=(LEAD if shifted else 0.0) * 1e-9,
         timing=timing, period=period, periods=periods, cp=cp,
         load=load, load_text=load_text,
         c1=_storage(found, design), initial_s=sizing.initial["s"],

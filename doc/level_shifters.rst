@@ -371,4 +371,4 @@ Two attempts on the KY figure were run with the side script's cells and bench, c
 Why the signed-off bench keeps its core-level sources
 ------------------------------------------------------
 
-One pulse run of the shifted unit takes 122 to 126 s on one thread at tt, 0 °C, 6.6 V and at ss, 70 °C, 6.27 V, against 21.3 and 21.2 s for the unit without shifters at the same points: the 20 shifters bring 360 devices to the 82 MOS devices of the two cells. ``signoff run`` runs the pulse bench at 18 points, 30 mismatch samples and three corners for the stretch rows, so its spec group alone would take about 52 minutes on two cores, and ``.ci/run`` must end within 60. A run with the time step bounded at 50 ps instead of 20 ps took 57 s, but moved the worst device voltages by up to 27 mV, which is the margin that the 6.27 V rows hold, so the bench's step was not changed. Until the unit's run is shorter, the signed-off bench keeps the core-level sources, the own rows ``pulse_lv_vgs``, ``pulse_lv_vds`` and ``pulse_lv_vgb`` and the fault with an sg13_lv inverter on VDDM are not in ``signoff/powering8m.toml``, and the shifted figures above come from the side script. The open list says so under ``estack:size``.
+One pulse run of the shifted unit took 122 to 126 s on one thread at tt, 0 °C, 6.6 V and at ss, 70 °C, 6.27 V, against 21.3 and 21.2 s for the unit without shifters at the same points: the 20 shifters bring 360 devices to the 82 MOS devices of the two cells. These times come from a scratch script outside the project, which rendered the same benches through ``estack.pulse`` and ran them one at a time through ``estack.spice``. ``signoff run`` made 51 pulse runs in the last CI run (18 points, 30 mismatch samples and three corners for the stretch rows), so at 124 s a run its spec group alone would take about 53 minutes on two cores, an estimate from those figures, and ``.ci/run`` must end within 60. The same scratch script, with the time step bounded at 50 ps instead of 20 ps, took 57 s a run but moved the worst device voltages by up to 27 mV, which is the margin that the 6.27 V rows hold, so the bench's step was not changed. Until the unit's run is shorter, the signed-off bench keeps the core-level sources, the own rows ``pulse_lv_vgs``, ``pulse_lv_vds`` and ``pulse_lv_vgb`` and the fault with an sg13_lv inverter on VDDM are not in ``signoff/powering8m.toml``, and the shifted figures above come from the side script. The open list says so under ``estack:size``.

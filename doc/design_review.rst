@@ -241,6 +241,12 @@ Findings 28 to 31 came from a review of the power core and its sizing on the sch
      - ``estack/pulse.py`` refuses a phase source whose edges overlap or leave the period at either end of the range 0.8 to 1.4, the deck stops with an error line for a dl outside it, and the five keeper and share figures are taken where their sources cross the middle of their swing.
      - Tests of the bench at dl 0.8 and 1.4 in ``tests/test_benches.py`` and ``tests/test_pulse_measure.py``.
      - Fixed.
+   * - 44
+     - Read literally, the power-core guide turned NB on with NA's ``sh_in`` and NL on before PC's release, which fails the 6.27 V drain and gate rows.
+     - A user fails binding rows.
+     - Section Phases tabulates the bench's windows.
+     - ``pulse_vds_low``, ``pulse_vgs_low``
+     - Fixed.
 
 With MN2 fixed, the worst bulk figure at 6.27 V was PB's gate against its own n-well, 3.317 V at ss and 3.447 V at tt, 6.6 V. The waveforms showed why: in SU PB's gate is at 0 while out rises from 0 to V2 and n sits near s, so the two diffusions are within a threshold of each other and the self-bias pair has no drive. The rise of out then lifts the floating well through PB's drain junction to 0.4 V above n. With the well on h of PB's driver, it stays at VDDM in SU, 3.135 V from the gate at 6.27 V, and the worst bulk figure at 6.27 V is now 3.260 V (NC of PB's driver, repair run).
 

@@ -85,7 +85,7 @@ Three devices set the order in which a midpoint is released, because a midpoint 
 - KL is an NMOS from VDDM to l gated by the driver's own output. It holds l at VDDM while the gate is at VDDH and lets l follow the gate up from 0 a threshold below it, so that l never leads the gate out of 0.
 - QH keeps h at VDDM while the gate is low.
 
-The controls of both drivers, with their offsets from the period's edges at tt (the delay line scales every offset, ``dl`` on the bench), are:
+The controls of both drivers, as the pulse bench drives them, are given below at tt. Section Phases gives the times of the period's events and how ``dl`` scales them.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ The controls of both drivers, with their offsets from the period's edges at tt (
      - share-up + 0.5 ns to MN1's turn-on + 0.6 ns
      - share-up to the next period - 0.7 ns
 
-Here SD start is half a period less one dead time, and SD end is SD start plus the share-down time. NA's gate thus rises from 0 to VDDM at the start of PU, from VDDM to VDDH at the start of SD, and falls through VDDM to 0 between the end of SD and the start of PD. PB's gate rises from 0 through VDDM to VDDH at the start of PU, falls to VDDM at the start of PD and to 0 before SU.
+Here share-up is the share-up time after the period's start, SD start is half a period less one dead time after the period's start, SD end is SD start plus the share-down time, and MN1's turn-on is SD end plus one edge time plus one dead time. NA's gate thus rises from 0 to VDDM at the start of PU, from VDDM to VDDH at the start of SD, and falls through VDDM to 0 between the end of SD and the start of PD. PB's gate rises from 0 through VDDM to VDDH at the start of PU, falls to VDDM at the start of PD and to 0 before SU.
 
 Ports
 -----
@@ -138,12 +138,60 @@ Ports
      - VDDL..VDDM
      - NB, PA and the upper cascodes of the three-level drivers
 
-The reference has ``out``, ``vddh``, ``vddm``, ``vss``, ``p_in``, ``n_in``, ``kx_in`` and ``ky_in``.
+``n_in`` and ``ky_in`` are active low, so MN1 and KY conduct while their input is low. The reference has ``out``, ``vddh``, ``vddm``, ``vss``, ``p_in``, ``n_in``, ``kx_in`` and ``ky_in``.
 
 Phases
 ------
 
-A period of 125 ns starts with share-up (SU, 4.381 ns of PA gate at tt), then a dead time of 0.5 ns, then pull-up (PU). Share-down (SD, 3.632 ns) starts half a period less one dead time after the rising edge, and pull-down (PD) follows it after one dead time. KX turns on 1 ns after MP1 and is released as MN1 turns on. KY turns on 1 ns after MN1 and is released as MP1 turns on. The reference's keepers take the same releases but turn on 6 ns after its switches, so that out has passed VDDM. MN1 is switched off 0.7 ns before the next period. ``estack/pulse.py`` builds the phase sources from the ``timing`` table of the sizing and refuses a source whose edges overlap or leave the period at either end of the delay-line range that the bench accepts, 0.8 to 1.4.
+A period of 125 ns starts with share-up (SU, 4.381 ns of PA gate at tt), then a dead time of 0.5 ns, then pull-up (PU) from MP1's turn-on, which is share-up plus one dead time. Share-down (SD, 3.632 ns) runs from SD start to SD end, and pull-down (PD) starts at MN1's turn-on, as defined under the drivers' table. The pulse bench drives the stack and share-drive inputs as follows. The last column gives the times of the committed sizing at tt with ``dl = 1``, computed from the ``timing`` table of ``sizing.json`` by ``estack/pulse.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Level
+     - Window
+     - At tt (ns)
+   * - ``p_in`` high (MP1 on)
+     - VDDM..VDDH
+     - MP1's turn-on to SD start
+     - 4.881 to 62.0
+   * - ``n_in`` low (MN1 on)
+     - 0..VDDM
+     - MN1's turn-on to the next period - 0.7 ns
+     - 66.632 to 124.3
+   * - ``kx_in`` high (KX on)
+     - 0..VDDM
+     - MP1's turn-on + 1.0 ns to MN1's turn-on + 0.15 ns
+     - 5.881 to 66.782
+   * - ``ky_in`` high (KY off)
+     - VDDM..VDDH
+     - MP1's turn-on + 0.15 ns to MN1's turn-on + 1.0 ns
+     - 5.031 to 67.632
+   * - ``nb_in`` high (NB on)
+     - VDDL..VDDM
+     - SD start + two dead times to SD end + one edge time
+     - 63.0 to 66.132
+   * - ``nbs_in`` high (NB's gate sunk into vss)
+     - 0..VDDM
+     - from SD start + two dead times, for one edge time plus the sink pulse
+     - 63.0 to 64.007
+   * - ``pa_in`` high (PA on)
+     - VDDL..VDDM
+     - the period's start to share-up
+     - 0 to 4.381
+   * - ``pas_in`` high (PA's gate sunk into vss)
+     - 0..VDDM
+     - from the period's start, for one edge time plus the sink pulse
+     - 0 to 1.007
+
+The two 1.0 ns keeper offsets are ``kx_after_mp1`` and ``ky_after_mn1`` of the ``timing`` table, and the sink pulse is its ``sink_pulse``, 0.507 ns. The reference takes the same ``p_in`` and ``n_in``. Its keeper inputs ``kxr_in`` and ``kyr_in`` follow ``kx_in`` and ``ky_in``, except that KX turns on at MP1's turn-on + 6 ns and KY at MN1's turn-on + 6 ns (``reference_keeper_after``), so that out has passed VDDM.
+
+Every time in this table and in the drivers' table is where a ramp of one edge time, 0.5 ns, starts. On the bench ``dl`` multiplies each offset, but not the period's start, SD start or the next period's start from which the offsets count, and not the 0.5 ns of the ramps.
+
+The order within each hand-over is part of the timing. NB turns on two dead times after SD start, after NA's gate has begun its step to VDDH. If NB is turned on together with NA's ``sh_in``, NB pulls m from VDDM down to s before NA's gate has risen far enough for NA to conduct, and NA then holds out less s from drain to source. NL of NA's driver turns on 0.4 ns after ``na_spc_in`` releases PC. If NL is turned on before that release, it drags h down through PC against KH. Run with those two timings, the unit fails the drain row through NA and the gate row through PH of NA's driver at 6.27 V (``pulse_vds_low`` and ``pulse_vgs_low``). Those runs are not among the project's benches, so this guide gives no figure from them.
+
+``estack/pulse.py`` builds the phase sources from the ``timing`` table of the sizing and refuses a source whose edges overlap or leave the period at either end of the delay-line range that the bench accepts, 0.8 to 1.4.
 
 The pulse bench
 ---------------
@@ -168,7 +216,7 @@ The pulse bench
    * - ``power_uw``, ``ref_power_uw``, ``power_ratio``
      - supply power, each rail's net charge times its voltage times f, and a rail that takes charge back counts as zero
    * - ``crowbar_pc``, ``crowbar_pct``
-     - charge that MP1 draws while KY, MN1, NA or PB carries charge away from y, x or out, in percent of Cp VDDH
+     - charge that MP1 draws while KY, MN1, NA or PB carries charge away from y, x or out, in percent of Cp VDDH. It counts the output stack alone, through MP1's current, and leaves out the shoot-through inside the gate drivers on VDDH, which is part of the unit's VDDH charge and power figures only
    * - ``settle_pct``
      - change of C1 V(s) between the ends of the last two periods, in percent of the VDDH charge per cycle
    * - ``vgs_max_v``, ``vds_max_v``, ``vgb_max_v``
@@ -180,7 +228,7 @@ The pulse bench
    * - ``kx_out_v``, ``ky_out_v``, ``ref_kx_out_v``, ``ref_ky_out_v``
      - out when each keeper is switched, where its input crosses the middle of its swing (``kx_in`` and ``kxr_in`` rising, ``ky_in`` and ``kyr_in`` falling); each ``NAME_at_s`` gives the instant
 
-The bench prints no ``ls_delay_ns``, because the level shifters do not exist yet, so the stretch row ``ls_delay`` reads "not measured". The kit's ``ids`` of a PSP device carries no sign, so the crowbar counts a path only while its first node is the higher one. The crowbar probes devices by their schematic names, which an extracted netlist renumbers, so the bench runs on the schematic only until that is solved (``estack:extract``).
+The bench prints no ``ls_delay_ns``, because the level shifters are not in the signed-off bench, so the stretch row ``ls_delay`` reads "not measured". The kit's ``ids`` of a PSP device carries no sign, so the crowbar counts a path only while its first node is the higher one. The crowbar probes devices by their schematic names, which an extracted netlist renumbers, so the bench runs on the schematic only until that is solved (``estack:extract``).
 
 You run one bench over corners while you design with
 
